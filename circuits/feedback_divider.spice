@@ -1,0 +1,29 @@
+* ==============================================================================
+* feedback_divider.spice : rppd 2:1 feedback divider with compensation
+* ==============================================================================
+
+.subckt feedback_divider VOUT VFB VSS
+
+* upper half
+* Eight equal segments of 11.25 kOhm, 1 um wide for matching, give 90 kOhm
+* and 10 uA at 0.9 V. The halves interleave in layout.
+xru1 VOUT n1   VSS rppd w=1u l=43.5u
+xru2 n1   n2   VSS rppd w=1u l=43.5u
+xru3 n2   n3   VSS rppd w=1u l=43.5u
+xru4 n3   VFB  VSS rppd w=1u l=43.5u
+
+* lower half
+xrl1 VFB  n5   VSS rppd w=1u l=43.5u
+xrl2 n5   n6   VSS rppd w=1u l=43.5u
+xrl3 n6   n7   VSS rppd w=1u l=43.5u
+xrl4 n7   VSS  VSS rppd w=1u l=43.5u
+
+* compensation
+* The upper cap exceeds the lower one by about the sampling and wire load on
+* VFB, so the divider stays near 0.5 from DC to the clock rate.
+xcu VOUT VFB cap_cmim w=13u l=13u   ; 255 fF
+xcl VFB  VSS cap_cmim w=12u l=12u   ; 218 fF
+
+* wire loads
+xcw1 VFB VSS cparasitic c=6f        ; wire-load estimate, VFB to both comparators
+.ends feedback_divider

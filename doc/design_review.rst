@@ -1,0 +1,91 @@
+..
+   ==========================================================================
+   design_review.rst : findings against the WISP-RAIL plan
+   ==========================================================================
+
+===============================
+WISP-RAIL design review results
+===============================
+
+1. Findings
+===========
+
+The plan was read against the specification by reviewers who had the
+requirements and the plan alone, and each finding below was worked as a
+concrete case through the plan's own numbers. The table gives the failing
+case, its severity, the fix now in the architecture, and the run that covers
+it. A run marked *not built* does not exist yet and stands in the pending list
+of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A counter that steps every cycle visits the codes on both sides of the
+       load. At ff_cold, 5 mA is 6.26 units of 0.8 mA and the pattern 7, 6, 5,
+       6 moves VOUT by 26 mV, against 20 mV of ripple.
+     - serious
+     - Two comparators in ping-pong halve the step per decision, and ballasted
+       units hold the ff_cold unit at 0.61 mA or less, so the bound is 14.1 mV.
+     - regulation (ripple_5m_mv, dither_codes_5m) at ff_cold, built. The
+       load sweep at ff_cold is not built.
+   * - R2
+     - The derivative term shifts the decision level by tau_D times the slope
+       of VOUT. With tau_D of 40 ns, ff_cold and 0.2 mA, the mean rises by
+       about 12 mV.
+     - serious
+     - tau_D is held to 10 ns or less and has its own line in the DC budget.
+     - regulation (vout_mean_200u) at ff_cold and load_step (recovery_us) at
+       ss_hot, built.
+   * - R3
+     - Each sampling cap draws f C (VFB - VREF) through the divider and the
+       reference source, which multiplies every offset at VOUT by 1.39 with
+       100 fF caps.
+     - serious
+     - f (C_P + C_A)(R_div + R_ref) is held to 0.15 or less (about 75 fF for
+       both copies), VREF is decoupled inside the IP, and the offset bench
+       drives VFB through 22.5 kOhm.
+     - offset (offset_mv) and regulation (vout_mean_*) at every corner, built.
+   * - R4
+     - A load step that lands just after a decision waits for the next one.
+       At ss_hot the worst phase gives 83.5 mV of droop, while a single step
+       at one phase may pass.
+     - serious
+     - Ping-pong halves the wait, and the load step bench applies four steps,
+       each at another quarter of the clock period.
+     - load_step (droop_mv, recovery_us, worst of four steps), built.
+   * - R5
+     - The droop formula ignores the ballast's rising current, the staircase
+       and the step phase, and is outside 15 % at ss_hot.
+     - serious
+     - The model is compared at one fixed step phase, with L and Iu fitted
+       from block runs at that phase.
+     - model (droop_error_pct), not built.
+   * - R6
+     - In the trough of the 20 mV tone the array gives 4.86 mA and the code
+       pins at 32, which puts 1.4 to 3 mV of 1 MHz on VOUT.
+     - serious
+     - The array gives 5.01 mA plus two units at 1.059 V, which is 6.1 mA at
+       1.08 V.
+     - supply_tone (tone_mv) at ss_cold and ss_hot, and the power_array bench
+       (array_trough_ma), built.
+   * - R7
+     - The tone moves the first inverter's trip point between auto-zero and
+       decision, and with tau_D of 40 ns puts 3.6 mV on VOUT.
+     - moderate
+     - The comparator path is budgeted at about 2 mV with tau_D of 10 ns, and
+       the two paths add as phasors.
+     - supply_tone (tone_mv) at every corner, built.
+   * - R8
+     - An unresolved decision reaches every bit of a binary counter and can
+       move the code by up to 30 units.
+     - moderate
+     - The state is a thermometer shift register, so a split decision moves
+       the code by one unit at most.
+     - controller_bench with randomly resolved decisions, not built.

@@ -1,0 +1,155 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# figures.tcl : loop bench figures from the deck's waveform table
+# ==============================================================================
+# Usage: tclsh scripts/figures.tcl BENCH [FOLDER]
+# FOLDER defaults to $SIGNOFF_DIR and holds wave.txt from the deck.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval figures {
+    variable band      0.015
+    variable loads     {vout_mean_200u 0.2e-3 vout_mean_1m 1e-3 vout_mean_5m 5e-3}
+    variable toneHz    1e6
+    variable tonePeriods 4
+}
+
+proc figures::say {name value} {
+    puts [format "%s = %.6e" $name $value]
+}
+
+# Interval over which the load stays within 2 % of a level, the longest one.
+proc figures::plateau {times load level} {
+    set best {}
+    set start {}
+    foreach time $times value $load {
+        if {abs($value - $level) <= 0.02 * $level} {
+            if {$start eq ""} {
+                set start $time
+            }
+            set end $time
+        } elseif {$start ne ""} {
+            if {$best eq "" || $end - $start > [lindex $best 1] - [lindex $best 0]} {
+                set best [list $start $end]
+            }
+            set start {}
+        }
+    }
+    if {$start ne "" && ($best eq "" || $end - $start > [lindex $best 1] - [lindex $best 0])} {
+        set best [list $start $end]
+    }
+    if {$best eq "" || [lindex $best 1] <= [lindex $best 0]} {
+        error "the load never holds at $level A"
+    }
+    return $best
+}
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+proc figures::function {table} {
+    set times [measure::column $table time]
+    set from [expr {0.5 * ([lindex $times 0] + [lindex $times end])}]
+    set to [lindex $times end]
+    say vout_mean [measure::mean $times [measure::column $table vout] $from $to]
+    say code_mean [measure::mean $times [measure::column $table code] $from $to]
+    say vout_pp_mv [expr {1e3 * [measure::peak_to_peak $times [measure::column $table vout] $from $to]}]
+}
+
+proc figures::regulation {table} {
+    variable band
+    variable loads
+    set times [measure::column $table time]
+    set vout [measure::column $table vout]
+    set code [measure::column $table code]
+    set load [measure::column $table iload]
+    set reset [measure::column $table rst]
+
+    foreach {name level} $loads {
+        lassign [plateau $times $load $level] start end
+        set middle [expr {0.5 * ($start + $end)}]
+        set means($level) [measure::mean $times $vout $middle $end]
+        say $name $means($level)
+        set spans($level) [list $start $middle $end]
+    }
+
+    lassign $spans(5e-3) start middle end
+    say ripple_5m_mv [expr {1e3 * [measure::peak_to_peak $times $vout $middle $end]}]
+    say dither_codes_5m [measure::codes_visited $times $code $middle $end]
+
+    set release [lindex [measure::crossings $times $reset [expr {0.5 * [tcl::mathfunc::max {*}$reset]}] rise] 0]
+    if {$release eq ""} {
+        error "reset is never released"
+    }
+    lassign $spans(0.2e-3) start middle end
+    say startup_us [expr {1e6 * [measure::settling $times $vout $release $end $means(0.2e-3) $band]}]
+}
+
+proc figures::load_step {table} {
+    variable band
+    set times [measure::column $table time]
+    set vout [measure::column $table vout]
+    set load [measure::column $table iload]
+
+    set rises [measure::crossings $times $load 1.5e-3 rise]
+    set falls [measure::crossings $times $load 1.5e-3 fall]
+    if {[llength $rises] == 0} {
+        error "the load never steps from 1 to 2 mA"
+    }
+    say steps [llength $rises]
+    foreach rise $rises {
+        set fall [lindex $times end]
+        foreach candidate $falls {
+            if {$candidate > $rise} {
+                set fall $candidate
+                break
+            }
+        }
+        set before [expr {$rise - 0.3e-6}]
+        set baseline [measure::mean $times $vout $before $rise]
+        say droop_mv [expr {1e3 * [measure::droop $times $vout $before $rise $fall]}]
+        say recovery_us [expr {1e6 * [measure::settling $times $vout $rise $fall $baseline $band]}]
+    }
+}
+
+proc figures::supply_tone {table} {
+    variable toneHz
+    variable tonePeriods
+    set times [measure::column $table time]
+    set from [expr {[lindex $times end] - $tonePeriods / $toneHz}]
+    say tone_mv [expr {1e3 * [measure::tone $times [measure::column $table vout] $toneHz $from $tonePeriods]}]
+    say vin_tone_mv [expr {1e3 * [measure::tone $times [measure::column $table vin] $toneHz $from $tonePeriods]}]
+    say vout_mean_5m [measure::mean $times [measure::column $table vout] $from [lindex $times end]]
+}
+
+proc figures::quiescent {table} {
+    set times [measure::column $table time]
+    set from [expr {0.5 * ([lindex $times 0] + [lindex $times end])}]
+    say iq_ua [expr {-1e6 * [measure::mean $times [measure::column $table ivin] $from [lindex $times end]]}]
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+proc figures::main {arguments} {
+    lassign $arguments bench folder
+    if {$bench ni {function regulation load_step supply_tone quiescent}} {
+        error "usage: figures.tcl function|regulation|load_step|supply_tone|quiescent \[FOLDER\]"
+    }
+    if {$folder eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "no folder given and SIGNOFF_DIR is not set"
+        }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    $bench [measure::read_table [file join $folder wave.txt]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {figures::main $argv} message]} {
+        puts stderr "figures.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,281 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# run_tests.tcl : known-answer tests of the loop bench measurements
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+
+set passed 0
+set failed 0
+set misses {}
+
+# Cases listed in known_misses.txt still run and print, but do not fail the run.
+set known {}
+set listing [file join $root tests known_misses.txt]
+if {[file exists $listing]} {
+    set channel [open $listing r]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^\s*([\w.-]+)} $line -> name]} {
+            lappend known $name
+        }
+    }
+    close $channel
+}
+
+proc record {name ok detail} {
+    global passed failed misses known
+    if {$ok} {
+        incr passed
+        puts "ok    $name"
+    } else {
+        incr failed
+        if {$name in $known} {
+            lappend misses $name
+            puts "miss  $name: $detail (listed in tests/known_misses.txt)"
+        } else {
+            puts "FAIL  $name: $detail"
+        }
+    }
+}
+
+# value within a relative tolerance of the answer
+proc near {name value answer tolerance} {
+    set ok [expr {abs($value - $answer) <= $tolerance * abs($answer)}]
+    record $name $ok "got $value, expected $answer"
+}
+
+# script must stop with an error whose text matches
+proc fails {name pattern script} {
+    set status [catch {uplevel 1 $script} message]
+    record $name [expr {$status == 1 && [regexp -- $pattern $message]}] "status $status: $message"
+}
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+proc grid {from to step} {
+    set times {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$from + $index * $step}]
+    }
+    return $times
+}
+
+proc write_wave {folder names rows} {
+    file mkdir $folder
+    set channel [open [file join $folder wave.txt] w]
+    puts $channel [join $names " "]
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format %.9e $value}] " "]
+    }
+    close $channel
+}
+
+# figures printed by figures.tcl for a folder, as a dict of lists
+proc run_figures {bench folder} {
+    global root
+    set output [exec tclsh [file join $root scripts figures.tcl] $bench $folder]
+    set found [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    return $found
+}
+
+set pi [expr {acos(-1)}]
+
+# ------------------------------------------------------------------------------
+# Window statistics
+# ------------------------------------------------------------------------------
+
+set times [grid 0 1e-6 1e-9]
+set square [lmap time $times {expr {0.9 + (fmod($time, 100e-9) < 50e-9 ? 0.005 : -0.005)}}]
+near mean.square [measure::mean $times $square 0 1e-6] 0.9 1e-3
+set ramp [lmap time $times {expr {$time * 1e6}}]
+near mean.ramp [measure::mean $times $ramp 0.2e-6 0.6e-6] 0.4 1e-6
+near mean.interpolated_ends [measure::mean $times $ramp 0.2005e-6 0.3005e-6] 0.2505 1e-6
+
+set sine [lmap time $times {expr {0.9 + 0.010 * sin(2 * $pi * 10e6 * $time)}}]
+near peak_to_peak.sine [measure::peak_to_peak $times $sine 0 1e-6] 0.020 2e-3
+near minimum.sine [measure::minimum $times $sine 0 1e-6] 0.890 1e-4
+near maximum.sine [measure::maximum $times $sine 0 1e-6] 0.910 1e-4
+
+fails window.outside {outside the run} {measure::mean $times $square 0 2e-6}
+fails window.empty {empty window} {measure::mean $times $square 0.5e-6 0.5e-6}
+
+# ------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------
+
+set codes [lmap time $times {expr {[lindex {4 5 6 5} [expr {int($time / 20e-9) % 4}]]}}]
+near codes.three [measure::codes_visited $times $codes 0 1e-6] 3 0
+set still [lmap time $times {expr {7.0}}]
+near codes.one [measure::codes_visited $times $still 0 1e-6] 1 0
+
+# first-order rise to 0.9 V, 100 ns: inside 15 mV after 100 ns ln(60)
+set rise [lmap time $times {expr {0.9 * (1 - exp(-$time / 100e-9))}}]
+near settling.exponential [measure::settling $times $rise 0 1e-6 0.9 0.015] [expr {100e-9 * log(60)}] 5e-3
+set late [lmap time $times {expr {0.9 * (1 - exp(-$time / 400e-9))}}]
+fails settling.never {still outside} {measure::settling $times $late 0 1e-6 0.9 0.015}
+
+set dip [lmap time $times {expr {0.9 - ($time > 0.5e-6 ? 0.050 * exp(-($time - 0.5e-6) / 50e-9) * ($time - 0.5e-6) / 50e-9 * exp(1) : 0)}}]
+near droop.dip [measure::droop $times $dip 0.2e-6 0.5e-6 1e-6] 0.050 1e-3
+set bump [lmap value $dip {expr {1.8 - $value}}]
+set upward [measure::droop $times $bump 0.2e-6 0.5e-6 1e-6]
+record droop.sign [expr {$upward <= 0.0}] "a rise gave droop $upward"
+
+set long [grid 0 4e-6 2e-9]
+set mixed [lmap time $long {expr {0.9 + 0.003 * sin(2 * $pi * 1e6 * $time + 0.4) + 0.005 * sin(2 * $pi * 2e6 * $time)}}]
+near tone.one_megahertz [measure::tone $long $mixed 1e6 0 4] 0.003 1e-3
+near tone.two_megahertz [measure::tone $long $mixed 2e6 0 4] 0.005 1e-3
+
+set shortTimes [grid 0 0.95e-6 1e-9]
+set edges [lmap time $shortTimes {expr {fmod($time, 200e-9) < 100e-9 ? 0.0 : 1.0}}]
+set up [measure::crossings $shortTimes $edges 0.5 rise]
+set down [measure::crossings $shortTimes $edges 0.5 fall]
+record crossings.order [expr {[lindex $up 0] < 0.11e-6 && [lindex $up 0] > 0.09e-6 && [lindex $down 0] > 0.19e-6 && [lindex $down 0] < 0.21e-6}] "rise $up fall $down"
+record crossings.count [expr {[llength $up] == 5 && [llength $down] == 4}] "[llength $up] rises, [llength $down] falls"
+
+# ------------------------------------------------------------------------------
+# Bench figures end to end
+# ------------------------------------------------------------------------------
+
+# function: a mean of 0.905 V under a 4 mV triangle and codes 2 and 3
+set folder [file join $scratch function]
+set rows {}
+foreach time [grid 0 2e-6 1e-9] {
+    set phase [expr {fmod($time, 40e-9) / 40e-9}]
+    lappend rows [list $time [expr {0.905 + 0.004 * (abs(2 * $phase - 1) - 0.5)}] [expr {$phase < 0.5 ? 2 : 3}] 1e-3]
+}
+write_wave $folder {time vout code iload} $rows
+set found [run_figures function $folder]
+near function.vout_mean [dict get $found vout_mean] 0.905 2e-4
+near function.code_mean [dict get $found code_mean] 2.5 1e-2
+near function.vout_pp [dict get $found vout_pp_mv] 4.0 1e-2
+
+# regulation: release at 0.2 us, 100 ns rise, then 0.2, 1 and 5 mA plateaus
+set folder [file join $scratch regulation]
+set rows {}
+foreach time [grid 0 8e-6 2e-9] {
+    set reset [expr {$time < 0.2e-6 ? 0.0 : 1.2}]
+    set load [expr {$time < 3e-6 ? 0.2e-3 : ($time < 5e-6 ? 1e-3 : 5e-3)}]
+    set target [expr {$time < 3e-6 ? 0.898 : ($time < 5e-6 ? 0.901 : 0.903)}]
+    set vout [expr {$time < 0.2e-6 ? 0.0 : $target * (1 - exp(-($time - 0.2e-6) / 100e-9))}]
+    set code [expr {$time < 3e-6 ? 1 : ($time < 5e-6 ? 3 : 12 + int($time / 8e-9) % 3)}]
+    if {$time >= 5e-6} {
+        set vout [expr {$vout + 0.006 * sin(2 * $pi * 4e6 * $time)}]
+    }
+    lappend rows [list $time $vout $code $load $reset]
+}
+write_wave $folder {time vout code iload rst} $rows
+set found [run_figures regulation $folder]
+near regulation.mean_200u [dict get $found vout_mean_200u] 0.898 2e-4
+near regulation.mean_1m [dict get $found vout_mean_1m] 0.901 2e-4
+near regulation.mean_5m [dict get $found vout_mean_5m] 0.903 2e-4
+near regulation.ripple [dict get $found ripple_5m_mv] 12.0 1e-2
+near regulation.codes [dict get $found dither_codes_5m] 3 0
+near regulation.startup [dict get $found startup_us] [expr {0.1 * log(0.898 / 0.015)}] 1e-2
+
+# load_step: four dips of 20, 40, 30 and 10 mV, each recovering with 60 ns
+set folder [file join $scratch load_step]
+set depths {0.020 0.040 0.030 0.010}
+set starts {1.0e-6 2.0042e-6 3.0083e-6 4.0125e-6}
+set rows {}
+foreach time [grid 0 5e-6 1e-9] {
+    set load 1e-3
+    set vout 0.9
+    foreach start $starts depth $depths {
+        if {$time >= $start && $time < $start + 0.6e-6} {
+            set load 2e-3
+            set age [expr {($time - $start) / 60e-9}]
+            set vout [expr {0.9 - $depth * $age * exp(1 - $age)}]
+        }
+    }
+    lappend rows [list $time $vout $load]
+}
+write_wave $folder {time vout iload} $rows
+set found [run_figures load_step $folder]
+near load_step.count [lindex [dict get $found steps] 0] 4 0
+foreach depth $depths value [dict get $found droop_mv] index {1 2 3 4} {
+    near load_step.droop$index $value [expr {1e3 * $depth}] 1e-2
+}
+# Back inside 15 mV once age exp(1 - age) falls to 15 mV over the depth.
+foreach depth $depths value [dict get $found recovery_us] index {1 2 3 4} {
+    if {$depth <= 0.015} {
+        near load_step.recovery$index $value 0.0 0
+        continue
+    }
+    set low 1.0
+    set high 20.0
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set age [expr {0.5 * ($low + $high)}]
+        if {$age * exp(1 - $age) > 0.015 / $depth} {
+            set low $age
+        } else {
+            set high $age
+        }
+    }
+    near load_step.recovery$index $value [expr {$age * 0.060}] 2e-2
+}
+
+# supply tone: 2 mV of 1 MHz on VOUT for 20 mV on VIN
+set folder [file join $scratch supply_tone]
+set rows {}
+foreach time [grid 0 6e-6 1e-9] {
+    lappend rows [list $time [expr {0.9 + 0.002 * cos(2 * $pi * 1e6 * $time - 1.0) + 0.004 * sin(2 * $pi * 120e6 * $time)}] \
+        [expr {1.2 + 0.020 * sin(2 * $pi * 1e6 * $time)}]]
+}
+write_wave $folder {time vout vin} $rows
+set found [run_figures supply_tone $folder]
+near supply_tone.vout [dict get $found tone_mv] 2.0 1e-2
+near supply_tone.vin [dict get $found vin_tone_mv] 20.0 1e-2
+
+# quiescent: ngspice gives a supplying source a negative current
+set folder [file join $scratch quiescent]
+set rows {}
+foreach time [grid 0 3e-6 1e-9] {
+    lappend rows [list $time [expr {-85e-6 + 40e-6 * sin(2 * $pi * 60e6 * $time)}]]
+}
+write_wave $folder {time ivin} $rows
+set found [run_figures quiescent $folder]
+near quiescent.iq [dict get $found iq_ua] 85.0 1e-2
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+fails input.missing {no waveform file} {measure::read_table [file join $scratch nothing wave.txt]}
+fails input.garbled {is not a number} {measure::read_table [file join $root tests cases garbled_wave.txt]}
+fails input.short_row {values for} {measure::read_table [file join $root tests cases short_row_wave.txt]}
+fails input.time_backwards {does not increase} {measure::read_table [file join $root tests cases time_backwards_wave.txt]}
+fails input.header_only {fewer than two} {measure::read_table [file join $root tests cases header_only_wave.txt]}
+fails input.no_code {no column code} {measure::column [measure::read_table [file join $root tests cases no_code_wave.txt]] code}
+
+foreach bench {function regulation} {
+    set folder [file join $scratch bad_$bench]
+    file mkdir $folder
+    file copy -force [file join $root tests cases no_code_wave.txt] [file join $folder wave.txt]
+    set status [catch {exec tclsh [file join $root scripts figures.tcl] $bench $folder} message]
+    record figures.$bench.no_code [expr {$status == 1}] "exit status $status: $message"
+}
+set status [catch {exec tclsh [file join $root scripts figures.tcl] nosuchbench $scratch} message]
+record figures.unknown_bench [expr {$status == 1}] "exit status $status"
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+
+if {[llength $misses]} {
+    puts "listed misses: [join $misses {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > [llength $misses]}]
