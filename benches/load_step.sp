@@ -24,11 +24,11 @@ rrst  rst_src rst_n 1k
 xdut vin 0 vout vref clk rst_n wisp_rail
 
 * load
-* Each step comes 1 us plus a quarter clock period after the one before, so
-* the four steps fall on four phases of the 16.667 ns cycle.
+* Each step comes 0.8 us plus a quarter clock period after the one before,
+* so the four steps fall on four phases of the 16.667 ns cycle.
 .param period=16.667n
-.param t1=1u t2={2u + period/4} t3={3u + period/2} t4={4u + 3*period/4}
-.param edge=10n hold=0.6u
+.param t1=0.8u t2={1.6u + period/4} t3={2.4u + period/2} t4={3.2u + 3*period/4}
+.param edge=10n hold=0.55u
 vsense vout load 0
 iload  load 0 pwl(0 0 20n 0 120n 1m
 + {t1} 1m {t1+edge} 2m {t1+hold} 2m {t1+hold+edge} 1m
@@ -42,7 +42,7 @@ iload  load 0 pwl(0 0 20n 0 120n 1m
 * times the time points here, and no loop figure needs better than 1 mV.
 .option reltol=1e-3
 
-.tran 0.1n 4.8u
+.tran 0.1n 3.95u
 
 .control
 set wr_singlescale

@@ -64,19 +64,22 @@ let vfb_mv = 1e3 * (v(vfb_src) - mean(v(vref_src)))
 
 * up ramp, samples 4 to 53
 let high = v(cmp)[4,53] gt vhalf
-let count_up = mean(high) * length(high)
+let count_up = nint(mean(high) * length(high))
 let last_high = 3 + count_up
 let first_low = 4 + count_up
-let trip_up_mv = (vfb_mv[last_high] + vfb_mv[first_low]) / 2
+let trip_up = (vfb_mv[last_high] + vfb_mv[first_low]) / 2
 
 * down ramp, samples 54 to 103
 let low = v(cmp)[54,103] lt vhalf
-let count_down = mean(low) * length(low)
+let count_down = nint(mean(low) * length(low))
 let last_low = 53 + count_down
 let first_high = 54 + count_down
-let trip_down_mv = (vfb_mv[last_low] + vfb_mv[first_high]) / 2
+let trip_down = (vfb_mv[last_low] + vfb_mv[first_high]) / 2
 
-* A trip beyond either end of the ramp is printed at that end.
-let offset_mv = abs(trip_up_mv + trip_down_mv) / 2
+* A trip beyond either end of the ramp is printed at that end. Rounding to
+* 10 uV drops the float residue of the 0.1 mV grid.
+let offset_mv = nint(50 * abs(trip_up + trip_down)) / 100
+let trip_up_mv = nint(100 * trip_up) / 100
+let trip_down_mv = nint(100 * trip_down) / 100
 print offset_mv trip_up_mv trip_down_mv
 .endc

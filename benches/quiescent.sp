@@ -1,4 +1,4 @@
-* WISP-RAIL quiescent: VIN current at no load, clock running
+* WISP-RAIL quiescent: VIN current at no load, clock running, 2 us
 * ==============================================================================
 * quiescent.sp : VIN current at no load
 * ==============================================================================
@@ -29,7 +29,7 @@ xdut vin 0 vout vref clk rst_n wisp_rail
 * times the time points here, and no loop figure needs better than 1 mV.
 .option reltol=1e-3
 
-.tran 0.1n 3u
+.tran 0.1n 2u
 
 .control
 set wr_singlescale

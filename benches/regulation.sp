@@ -1,4 +1,4 @@
-* WISP-RAIL regulation: start-up, then 0.2, 1 and 5 mA
+* WISP-RAIL regulation: start-up, then 0.2, 1 and 5 mA over 6 us
 * ==============================================================================
 * regulation.sp : start-up and mean VOUT at three loads
 * ==============================================================================
@@ -24,15 +24,15 @@ rrst  rst_src rst_n 1k
 xdut vin 0 vout vref clk rst_n wisp_rail
 
 * load
-* 0.2 mA from reset release, 1 mA from 3 us and 5 mA from 5 us
+* 0.2 mA from reset release, 1 mA from 2.5 us and 5 mA from 4 us
 vsense vout load 0
-iload  load 0 pwl(0 0 300n 0 350n 0.2m 3u 0.2m 3.1u 1m 5u 1m 5.3u 5m)
+iload  load 0 pwl(0 0 300n 0 350n 0.2m 2.5u 0.2m 2.6u 1m 4u 1m 4.3u 5m)
 
 * Loop runs use SPICE's default reltol. The block benches' 1e-4 takes three
 * times the time points here, and no loop figure needs better than 1 mV.
 .option reltol=1e-3
 
-.tran 0.1n 8u
+.tran 0.1n 6u
 
 .control
 set wr_singlescale

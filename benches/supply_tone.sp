@@ -33,7 +33,7 @@ iload  load 0 pwl(0 0 20n 0 520n 5m)
 * times the time points here, and no loop figure needs better than 1 mV.
 .option reltol=1e-3
 
-.tran 0.1n 6u
+.tran 0.1n 4u
 
 .control
 set wr_singlescale

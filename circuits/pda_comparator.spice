@@ -5,109 +5,138 @@
 .subckt pda_comparator VIN VSS VFB VREF VOUT AZ AZB AZE AZEB CP CPB CMP
 
 * ------------------------------------------------------------------------------
-* Input branches
+* Proportional branch
 * ------------------------------------------------------------------------------
 
-* proportional
-xcp   X1 P    cap_cmim w=3.6u l=3.6u     ; C_P 20 fF
-xspr  P  AZ  VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xspr2 P  AZB VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdp  P  AZB P    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdpb P  AZ  P    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xspf  P  CP  VFB  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xspf2 P  CPB VFB  VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdq  P  CPB P    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdqb P  CP  P    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdv  VFB CPB VFB VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdvb VFB CP  VFB VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xcp   X1 P cap_cmim w=4.45u l=4.45u                                                              ; C_P 30 fF, with C_A within the 37 fF sampling budget
 
-* averaging
-xravg VFB F VSS rppd w=0.5u l=150u       ; 77 kOhm
-xcf   F   VSS cap_cmim w=12u l=12u       ; 218 fF, 17 ns with xravg
-xca   X1 A    cap_cmim w=3.3u l=3.3u     ; C_A 17 fF
-xsar  A  AZ  VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsar2 A  AZB VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xda  A  AZB A    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdab A  AZ  A    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xsaf  A  CP  F    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsaf2 A  CPB F    VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdf  A  CPB A    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdfb A  CP  A    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdg  F  CPB F    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdgb F  CP  F    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* bottom-plate switches
+xspr  P   AZ   VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; settles in 8 ns behind the VREF decoupling
+xspr2 P   AZB  VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xspf  P   CP   VFB  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; small beside the 22.5 kOhm of the divider
+xspf2 P   CPB  VFB  VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* derivative
-xcd   X1 VOUT cap_cmim w=2.55u l=2.55u   ; C_D 10 fF
+* Half-size dummies on the complementary phase take back the channel charge
+* of each bottom-plate edge. The VFB side needs its own pair because the
+* divider is 22.5 kOhm, so a kick there would still reach P in the compare
+* phase.
+xdp   P   AZB  P    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xspr
+xdpb  P   AZ   P    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xdq   P   CPB  P    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xspf
+xdqb  P   CP   P    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xdv   VFB CPB  VFB  VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xspf
+xdvb  VFB CP   VFB  VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * ------------------------------------------------------------------------------
-* Inverter stages
+* Averaging branch
 * ------------------------------------------------------------------------------
 
-* stage 1
-xn1  Y1 X1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp1  Y1 X1 VIN VIN sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xs1  X1 AZE  Y1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1b X1 AZEB Y1 VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd1  X1 AZEB X1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd1b X1 AZE  X1 VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd1o Y1 AZEB Y1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd1p Y1 AZE  Y1 VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xravg VFB F VSS rppd w=0.5u l=150u                                                               ; 77 kOhm
+xcf   F   VSS cap_cmim w=12u l=12u                                                               ; 218 fF, 17 ns with xravg
+xca   X1  A cap_cmim w=2u l=2u                                                                   ; C_A 6 fF, a lag of 3.4 ns against the lead of C_D
 
-* stage 2
-xc12 X2 Y1 cap_cmim w=2.55u l=2.55u        ; 10 fF
-xn2  Y2 X2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp2  Y2 X2 VIN VIN sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xs2  X2 AZ  Y2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2b X2 AZB Y2 VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd2  X2 AZB X2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2b X2 AZ  X2 VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2o Y2 AZB Y2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd2p Y2 AZ  Y2 VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bottom-plate switches
+xsar  A   AZ   VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; as xspr
+xsar2 A   AZB  VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsaf  A   CP   F    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; as xspf
+xsaf2 A   CPB  F    VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* stage 3
-xc23 X3 Y2 cap_cmim w=2.55u l=2.55u        ; 10 fF
-xn3  Y3 X3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp3  Y3 X3 VIN VIN sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xs3  X3 AZ  Y3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3b X3 AZB Y3 VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd3  X3 AZB X3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd3b X3 AZ  X3 VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd3o Y3 AZB Y3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xd3p Y3 AZ  Y3 VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* dummies
+xda   A   AZB  A    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xsar
+xdab  A   AZ   A    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xdf   A   CPB  A    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xsaf
+xdfb  A   CP   A    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xdg   F   CPB  F    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xsaf, F holds a kick for 17 ns
+xdgb  F   CP   F    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+
+* ------------------------------------------------------------------------------
+* Derivative branch
+* ------------------------------------------------------------------------------
+
+xcd   X1  VOUT cap_cmim w=3.45u l=3.45u                                                          ; C_D 18 fF, tau_D 9.6 ns
+
+* ------------------------------------------------------------------------------
+* Stage 1
+* ------------------------------------------------------------------------------
+
+xn1   Y1  X1   VSS  VSS sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; 10 uA at tt, enough gm to settle X1 at ss_cold
+xp1   Y1  X1   VIN  VIN sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; trip near VIN/2
+
+* auto-zero switch, opened first by AZE
+xs1   X1  AZE  Y1   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; 41 kOhm at ss_cold
+xs1b  X1  AZEB Y1   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* The X1 dummies are 0.48 um rather than half of xs1. The trim nulls the
+* systematic offset left by the split of the channel charge at tt.
+xd1   X1  AZEB X1   VSS sg13_lv_nmos w=0.48u l=0.13u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u  ; trimmed
+xd1b  X1  AZE  X1   VIN sg13_lv_pmos w=0.48u l=0.13u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u
+xd1o  Y1  AZEB Y1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; half of xs1
+xd1p  Y1  AZE  Y1   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
+* Stage 2
+* ------------------------------------------------------------------------------
+
+xc12  X2  Y1 cap_cmim w=3.2u l=3.2u                                                              ; 16 fF, larger slows the auto-zero at ss_cold
+xn2   Y2  X2   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 7 uA at tt
+xp2   Y2  X2   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs2   X2  AZ   Y2   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 20 kOhm at ss_cold, so X2 settles before AZE
+xs2b  X2  AZB  Y2   VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd2   X2  AZB  X2   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; half of xs2
+xd2b  X2  AZ   X2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2o  Y2  AZB  Y2   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2p  Y2  AZ   Y2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Stage 3
+* ------------------------------------------------------------------------------
+
+xc23  X3  Y2 cap_cmim w=3.2u l=3.2u                                                              ; 16 fF, as xc12
+xn3   Y3  X3   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; as stage 2
+xp3   Y3  X3   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xs3   X3  AZ   Y3   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; as xs2
+xs3b  X3  AZB  Y3   VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd3   X3  AZB  X3   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; half of xs3
+xd3b  X3  AZ   X3   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd3o  Y3  AZB  Y3   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd3p  Y3  AZ   Y3   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Output latch
 * ------------------------------------------------------------------------------
+* The input is a clocked copy of the stage 3 inverter, so its trip sits where
+* Y3 rests after auto-zero. A pass gate here would share LAT's charge with Y3
+* at every CP edge and cost about 3 ns at ss_cold.
 
-xni  LAT CP  NI  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xni2 NI  Y3  VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpi  LAT CPB PI  VIN sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpi2 PI  Y3  VIN VIN sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnl  LATB LAT VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpl  LATB LAT VIN VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xni   LAT CP   NI   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; clock device, wide to keep the copy's trip
+xni2  NI  Y3   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; as xn3
+xpi   LAT CPB  PI   VIN sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u   ; clock device
+xpi2  PI  Y3   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; as xp3
+xnl   LATB LAT VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; long, LAT rests mid-rail early in CP
+xpl   LATB LAT VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * keeper
-xnk1 LAT  CPB  NK  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnk2 NK   LATB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpk1 LAT  CP   PK  VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpk2 PK   LATB VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnk1  LAT CPB  NK   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; holds through auto-zero only
+xnk2  NK  LATB VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpk1  LAT CP   PK   VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpk2  PK  LATB VIN  VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output driver
-xno  CMP LAT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpo  CMP LAT VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xno   CMP LAT  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; one sg13g2_buf_1 input
+xpo   CMP LAT  VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
-xw1  X1  VSS cparasitic c=2f             ; wire-load estimate
-xw2  Y1  VSS cparasitic c=2f             ; wire-load estimate
-xw3  X2  VSS cparasitic c=1f             ; wire-load estimate
-xw4  Y2  VSS cparasitic c=2f             ; wire-load estimate
-xw5  X3  VSS cparasitic c=1f             ; wire-load estimate
-xw6  Y3  VSS cparasitic c=2f             ; wire-load estimate
-xw7  P   VSS cparasitic c=2f             ; wire-load estimate
-xw8  A   VSS cparasitic c=2f             ; wire-load estimate
-xw9  LAT VSS cparasitic c=1f             ; wire-load estimate
-xw10 CMP VSS cparasitic c=2f             ; wire-load estimate
+xw1   X1  VSS cparasitic c=2f                                                                    ; wire-load estimate
+xw2   Y1  VSS cparasitic c=2f                                                                    ; wire-load estimate
+xw3   X2  VSS cparasitic c=1f                                                                    ; wire-load estimate
+xw4   Y2  VSS cparasitic c=2f                                                                    ; wire-load estimate
+xw5   X3  VSS cparasitic c=1f                                                                    ; wire-load estimate
+xw6   Y3  VSS cparasitic c=2f                                                                    ; wire-load estimate
+xw7   P   VSS cparasitic c=2f                                                                    ; wire-load estimate
+xw8   A   VSS cparasitic c=2f                                                                    ; wire-load estimate
+xw9   LAT VSS cparasitic c=1f                                                                    ; wire-load estimate
+xw10  CMP VSS cparasitic c=2f                                                                    ; wire-load estimate
 .ends pda_comparator

@@ -57,3 +57,107 @@ budget allows. The ballast is therefore kept. The rppd takes 89 to 94 % of the
 headroom, so its corner sets the unit current. At ss_hot the array gives
 5.48 mA in the trough of the supply tone (VIN 1.059 V), against the 5.40 mA
 that 5.01 mA plus two units needs.
+
+2. Loop dynamics
+================
+
+The comparator decides on the sum of three charges at its summing node. In
+VOUT terms the decision level moves by a lead of tau_D times the slope of
+VOUT from the derivative cap, and by a lag of (C_A / C_P) tau_avg from the
+averaging branch. The first comparator cut had C_P 20 fF, C_A 17 fF and C_D
+10 fF, so the lead of 8 ns was more than cancelled by 14 ns of averaging lag.
+The loop then ran a limit cycle of codes 0 to 7 and 57 mV peak to peak at
+1 mA (function bench, schematic, tt).
+
+The caps were moved to C_P 30 fF, C_A 6 fF and C_D 18 fF. C_P plus C_A stays
+inside the 37 fF sampling budget of each copy, tau_D is 2 (C_D / C_P) times
+the 8 ns compare phase, or 9.6 ns, and the averaging lag falls to 3.4 ns. On
+the same bench the cycle shrank to codes 1 to 4 and 9.8 mV. A still larger
+C_D (24 and 28 fF) settled faster after the load ramp but gave the same
+steady cycle, and was dropped because it breaks the 10 ns bound on tau_D.
+
+Four codes rather than the three of the ripple budget remain. The budget's
+bound of 2.5 Iu/(C f) over three codes assumes that a decision acts at once.
+Here the current moves 1.3 ns after the clock edge (CLKC at 0.9 ns, then the
+controller, bridge and driver), a sixth of the decision interval, and a lead
+of one decision interval no longer holds the cycle to three codes. More lead
+would shift the mean at light load beyond the budget of design review R2.
+The dither row therefore stands open with its figure.
+
+3. Bench run times
+==================
+
+BENCH_TIMES
+
+4. Design failures
+==================
+
+Each failure met while building the first cut is listed with its cause and
+its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 41 41
+
+   * - Block
+     - Cause
+     - Fix
+   * - power_array
+     - The turn-on measure read ``{vdd/2}`` inside ``.control``, where no
+       parameter is evaluated, so the measure failed and voided the run.
+     - The EN threshold is half the highest EN level seen in the run.
+   * - power_array
+     - The unit subcircuit was defined at top level, so the bench's include
+       and the sign-off netlist both defined it and ngspice warned of a
+       redefinition in every run.
+     - The unit is defined inside ``power_array``.
+   * - power_array
+     - A 10 ps step across 97 PSP devices took 24 CPU seconds at tt.
+     - A 0.1 ns maximum step takes 5 s and moves the turn-on time by under
+       1 ps.
+   * - power_array
+     - The falling gate drives the unit current negative for a moment (about
+       -80 uA at ss_cold) through the switch's gate-drain capacitance, so a
+       first crossing gave a false turn-on time.
+     - The turn-on time is the last crossing of 98 % of the settled current.
+   * - phase_generator
+     - Three plain inverters after each NOR gave a 0.17 ns gap at ff_cold,
+       because gate delay is short there and spreads 2.9 times to ss_cold.
+     - An rppd delay line after each NOR sets most of the gap and spreads
+       about 1.25 times between ff_cold and ss_cold.
+   * - phase_generator
+     - The early phase came from a NAND of the buffered clock and the late
+       phase and led it by only 0.03 ns at ff_cold.
+     - The early NOR is driven straight from the clock, so its turn-off skips
+       the delay line.
+   * - phase_generator
+     - Oversized gates and chains drew 18.4 uA at tt against 15 uA.
+     - Near-minimum devices and one inverter after each line.
+   * - phase_generator
+     - A CLKC pulser of gates alone can't hold its width, since inverter delay
+       spreads 2.9 times from ff_cold to ss_cold while the window allows 2.
+     - A tapped rppd line sets delay and width, with a width spread of 1.45.
+   * - phase_generator
+     - CLKC came 0.12 ns later after one CLK edge than after the other,
+       because the tap receivers tripped away from VIN/2.
+     - The receiver PMOS is 2.5 times the NMOS.
+   * - top
+     - The operating point failed with NaN on every node, because the
+       comparator copy in its compare phase holds nodes that touch only
+       capacitors and gates.
+     - Every run carries ``rshunt=1e12``, 1 pA at 1 V on each node, which
+       moves no figure.
+   * - top
+     - With XSPICE bridges in the circuit ngspice forces trtol to 1 and the
+       loop took 700 CPU seconds per simulated microsecond at tt.
+     - Loop decks set ``xtrtol=7`` and SPICE's default reltol, which gives 210
+       seconds per microsecond on the same 300 ns test.
+   * - controller
+     - ``ngspice vlnggen`` names its library after a ``.v`` source and wrote
+       a bare ``.so`` for SystemVerilog sources.
+     - The Makefile renames the library.
+   * - controller
+     - vlnggen hands a vector's bits to d_cosim most significant first, so a
+       deck wired ``[clkc ... cmpb]`` drove the wrong pins.
+     - The top lists the inputs from cmpb down to clkc and the outputs from
+       en31 down to en0.

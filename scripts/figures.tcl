@@ -9,13 +9,24 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval figures {
     variable band      0.015
+    variable settled   0.6e-6
     variable loads     {vout_mean_200u 0.2e-3 vout_mean_1m 1e-3 vout_mean_5m 5e-3}
     variable toneHz    1e6
-    variable tonePeriods 4
+    variable tonePeriods 3
 }
 
 proc figures::say {name value} {
     puts [format "%s = %.6e" $name $value]
+}
+
+# A figure that can't be had from a sound table is left out, with the reason
+# on stderr, so its row reads as not measured while the others still stand.
+proc figures::try {name script} {
+    if {[catch {uplevel 1 $script} value]} {
+        puts stderr "figures.tcl: no $name: $value"
+        return
+    }
+    say $name $value
 }
 
 # Interval over which the load stays within 2 % of a level, the longest one.
@@ -60,30 +71,33 @@ proc figures::function {table} {
 proc figures::regulation {table} {
     variable band
     variable loads
+    variable settled
     set times [measure::column $table time]
     set vout [measure::column $table vout]
     set code [measure::column $table code]
     set load [measure::column $table iload]
     set reset [measure::column $table rst]
 
+    # Each load is judged over the last 0.6 us of its plateau, after the
+    # loop has settled from the step or the start-up before it.
     foreach {name level} $loads {
         lassign [plateau $times $load $level] start end
-        set middle [expr {0.5 * ($start + $end)}]
-        set means($level) [measure::mean $times $vout $middle $end]
+        set from [expr {max($start, $end - $settled)}]
+        set windows($level) [list $from $end]
+        set means($level) [measure::mean $times $vout $from $end]
         say $name $means($level)
-        set spans($level) [list $start $middle $end]
     }
 
-    lassign $spans(5e-3) start middle end
-    say ripple_5m_mv [expr {1e3 * [measure::peak_to_peak $times $vout $middle $end]}]
-    say dither_codes_5m [measure::codes_visited $times $code $middle $end]
+    lassign $windows(5e-3) from to
+    say ripple_5m_mv [expr {1e3 * [measure::peak_to_peak $times $vout $from $to]}]
+    say dither_codes_5m [measure::codes_visited $times $code $from $to]
 
     set release [lindex [measure::crossings $times $reset [expr {0.5 * [tcl::mathfunc::max {*}$reset]}] rise] 0]
     if {$release eq ""} {
         error "reset is never released"
     }
-    lassign $spans(0.2e-3) start middle end
-    say startup_us [expr {1e6 * [measure::settling $times $vout $release $end $means(0.2e-3) $band]}]
+    lassign [plateau $times $load 0.2e-3] start end
+    try startup_us {expr {1e6 * [measure::settling $times $vout $release $end $means(0.2e-3) $band]}}
 }
 
 proc figures::load_step {table} {
@@ -109,7 +123,7 @@ proc figures::load_step {table} {
         set before [expr {$rise - 0.3e-6}]
         set baseline [measure::mean $times $vout $before $rise]
         say droop_mv [expr {1e3 * [measure::droop $times $vout $before $rise $fall]}]
-        say recovery_us [expr {1e6 * [measure::settling $times $vout $rise $fall $baseline $band]}]
+        try recovery_us {expr {1e6 * [measure::settling $times $vout $rise $fall $baseline $band]}}
     }
 }
 

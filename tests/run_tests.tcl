@@ -81,7 +81,7 @@ proc write_wave {folder names rows} {
 # figures printed by figures.tcl for a folder, as a dict of lists
 proc run_figures {bench folder} {
     global root
-    set output [exec tclsh [file join $root scripts figures.tcl] $bench $folder]
+    set output [exec tclsh [file join $root scripts figures.tcl] $bench $folder 2>@1]
     set found [dict create]
     foreach line [split $output "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -172,7 +172,7 @@ foreach time [grid 0 8e-6 2e-9] {
     set vout [expr {$time < 0.2e-6 ? 0.0 : $target * (1 - exp(-($time - 0.2e-6) / 100e-9))}]
     set code [expr {$time < 3e-6 ? 1 : ($time < 5e-6 ? 3 : 12 + int($time / 8e-9) % 3)}]
     if {$time >= 5e-6} {
-        set vout [expr {$vout + 0.006 * sin(2 * $pi * 4e6 * $time)}]
+        set vout [expr {$vout + 0.006 * sin(2 * $pi * 5e6 * $time)}]
     }
     lappend rows [list $time $vout $code $load $reset]
 }
@@ -184,6 +184,21 @@ near regulation.mean_5m [dict get $found vout_mean_5m] 0.903 2e-4
 near regulation.ripple [dict get $found ripple_5m_mv] 12.0 1e-2
 near regulation.codes [dict get $found dither_codes_5m] 3 0
 near regulation.startup [dict get $found startup_us] [expr {0.1 * log(0.898 / 0.015)}] 1e-2
+
+# regulation with a start-up that never settles: startup_us is left out and
+# the other figures still stand
+set folder [file join $scratch regulation_unsettled]
+set rows {}
+foreach time [grid 0 8e-6 2e-9] {
+    set reset [expr {$time < 0.2e-6 ? 0.0 : 1.2}]
+    set load [expr {$time < 3e-6 ? 0.2e-3 : ($time < 5e-6 ? 1e-3 : 5e-3)}]
+    set vout [expr {$time < 3e-6 ? 0.9 + 0.03 * cos(2 * $pi * 2e6 * $time) : 0.9}]
+    lappend rows [list $time $vout 2 $load $reset]
+}
+write_wave $folder {time vout code iload rst} $rows
+set found [run_figures regulation $folder]
+record regulation.unsettled_startup [expr {![dict exists $found startup_us]}] "startup_us printed: $found"
+near regulation.unsettled_mean_5m [dict get $found vout_mean_5m] 0.9 1e-6
 
 # load_step: four dips of 20, 40, 30 and 10 mV, each recovering with 60 ns
 set folder [file join $scratch load_step]
