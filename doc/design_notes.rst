@@ -82,12 +82,63 @@ Here the current moves 1.3 ns after the clock edge (CLKC at 0.9 ns, then the
 controller, bridge and driver), a sixth of the decision interval, and a lead
 of one decision interval no longer holds the cycle to three codes. More lead
 would shift the mean at light load beyond the budget of design review R2.
-The dither row therefore stands open with its figure.
+The dither row therefore stands open with its figure. The whole sign-off run
+of the first cut (schematic, later comparator sizes) gave 6 codes and
+21.8 mV at 5 mA at tt, 4 codes and 19.3 mV at ff_cold, 4 codes and 6.0 mV at
+ss_hot, and 3 codes and 2.0 mV at ss_cold. The function bench gave 9.6 mV
+peak to peak at 1 mA and tt around a mean code of 2.7.
 
 3. Bench run times
 ==================
 
-BENCH_TIMES
+The table gives the time of each bench's ngspice run at tt in the whole
+``signoff run`` of the first cut. Each run is single-threaded, and the machine
+ran eight to twelve of them on its 8 cores, so the time is an upper bound on
+the run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - Seconds at tt
+   * - regulation
+     - 6 us
+     - 1439
+   * - supply_tone
+     - 4 us
+     - 1018
+   * - load_step
+     - 3.95 us
+     - 986
+   * - function
+     - 2 us
+     - 515
+   * - quiescent
+     - 2 us
+     - 446
+   * - offset, one sample
+     - 1.8 us
+     - 247
+   * - phase_generator
+     - 
+     - 94
+   * - comparator
+     - 
+     - 39
+   * - power_array
+     - 
+     - 5
+   * - feedback_divider, az_loop
+     - 
+     - 2 or less
+
+The loop runs at about 240 CPU seconds per simulated microsecond, seven times
+the 35 s of the inverter chain that the plan took as its measure, because
+each clock cycle holds some 200 time points across 300 PSP devices and the
+XSPICE bridges. The whole sign-off therefore needs about 410 CPU minutes
+(about 66 a corner for the loop benches and 124 for the 30 offset samples)
+against the plan's 100, which is under an hour on 8 cores.
 
 4. Design failures
 ==================
@@ -161,3 +212,14 @@ its fix.
        deck wired ``[clkc ... cmpb]`` drove the wrong pins.
      - The top lists the inputs from cmpb down to clkc and the outputs from
        en31 down to en0.
+   * - pda_comparator
+     - The averaging branch (C_A 17 fF on a 17 ns low-pass) lagged more than
+       the derivative cap (C_D 10 fF) led, so the loop ran codes 0 to 7 and
+       57 mV peak to peak at 1 mA and tt.
+     - C_P 30 fF, C_A 6 fF and C_D 18 fF, which keeps tau_D at 9.6 ns and the
+       sampling caps at 36 fF a copy (section 2).
+   * - regulation bench
+     - The mean at 0.2 mA was taken over the second half of its plateau,
+       which at ff_cold still held the tail of the start-up overshoot to VIN,
+       and read 0.917 V.
+     - Every load is judged over the last 0.6 us of its plateau.

@@ -10,12 +10,13 @@ WISP-RAIL design review results
 1. Findings
 ===========
 
-The plan was read against the specification by reviewers who had the
-requirements and the plan alone, and each finding below was worked as a
-concrete case through the plan's own numbers. The table gives the failing
-case, its severity, the fix now in the architecture, and the run that covers
-it. A run marked *not built* does not exist yet and stands in the pending list
-of the sign-off configuration.
+Each finding below is a concrete failing case worked through the plan's own
+numbers, found by reading the plan against the specification before design
+work. R1 to R8 came before the first cut and their fixes are in the
+architecture. R9 to R11 came later and hold for the plan as built. The table
+gives the case, its severity, the fix, and the run that covers it. A run
+marked *not built* does not exist yet and stands in the pending list of the
+sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +90,51 @@ of the sign-off configuration.
      - The state is a thermometer shift register, so a split decision moves
        the code by one unit at most.
      - controller_bench with randomly resolved decisions, not built.
+   * - R9
+     - Opposite offsets in the two copies (+3 mV and -3 mV, each inside its
+       row) put their thresholds 12 mV apart at VOUT. At ff_cold and 5 mA the
+       code then walks over five codes and VOUT over 22.6 mV, while the
+       ripple run uses identical copies and the offset bench measures one.
+     - serious
+     - The offset difference between the copies is to be held to about 1 mV
+       at VFB and measured in the mismatch run, and the ripple and dither run
+       repeated at every corner with the copies that far apart.
+     - offset_pair, not built. The single-copy offset run gives the spread
+       from which the pair's difference follows (section 2).
+   * - R10
+     - The controller runs on VIN, but the quiescent row sees only the analog
+       blocks. The kit's typical Liberty gives sg13g2_dfrbpq_1 about 0.03 pJ
+       of clock energy a CLKC cycle with its data still, so the 32 flip-flops
+       alone draw about 100 uA at 120 MHz, against the 30 uA left of the
+       120 uA limit.
+     - serious
+     - The controller's current at 120 MHz CLKC, from the flow's power
+       report, is added to iq_ua and efficiency_pct with a budget of 30 uA,
+       which needs the clock gated to the flip-flops near the code's edge.
+     - controller_flow power report, not built.
+   * - R11
+     - SEL changes after each CLK edge and CLKC takes the decision about
+       1 ns later. An unconstrained flow can pass with a SEL path that in
+       fact misses CLKC, so the flip-flops take the previous copy's decision
+       and every step acts half a cycle late.
+     - serious
+     - cmpa, cmpb and sel are constrained to their worst arrival against
+       CLKC, clkc to en is held to 1.5 ns, the CLKC pulse width is checked,
+       and d_cosim runs with the routed slow delays.
+     - controller_flow, not built.
+
+2. Offset of the two copies
+===========================
+
+The offset bench of the first cut runs one copy with the phase generator over
+30 fixed-seed mismatch samples at tt (schematic, whole ``signoff run`` of the
+first cut). Its trip points, read to the ramp's 0.2 mV steps, give a signed
+offset at VFB of -0.83 mV on average with a spread of 0.58 mV (one sigma),
+and magnitudes from 0.1 to 1.7 mV against the 3 mV row.
+
+The average part is the same in both copies and drops out of their
+difference. The difference of two independent copies then has a sigma of
+about 0.82 mV at VFB, so about one pair in five lies more than 1 mV apart.
+Case R9 therefore holds for the first cut, and the pair's difference needs
+its own row and a ripple run with the copies apart before the ripple and
+dither rows can be taken as met over mismatch.

@@ -17,7 +17,37 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
 
 ## 1 Results
 
-RESULTS_TABLE
+The table gives each row of the sign-off configuration: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. Every figure comes from the schematic, since no block is drawn yet, and from the whole `signoff run signoff/wisp_rail.toml` of the first cut (figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason.
+
+| Row | Limit | Typical (tt) | Worst, where | Status |
+|---|---|---|---|---|
+| vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9018 V | 0.9029 V, ss_cold | met |
+| vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.9009 V | 0.8986 V, ff_cold | met |
+| vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.9004 V | 0.9023 V, ss_cold | met |
+| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 21.8 mV | 21.8 mV, tt | pending |
+| dither_5m, codes visited at 5 mA | 3 at most | 6 | 6, tt | pending |
+| startup, reset release to settled at 0.2 mA | 5 us at most | 1.26 us | 1.28 us, ff_cold | met |
+| droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 34.7 mV | 55.8 mV, ss_hot | met |
+| recovery, back within 15 mV | 0.5 us at most | 0.507 us | 0.507 us, tt | pending |
+| supply_tone, 1 MHz on VOUT for 20 mV on VIN at 5 mA | 6 mV at most | 1.57 mV | 4.55 mV, ss_cold | met |
+| offset, after auto-zero, 30 mismatch samples | 3 mV at most | 1.7 mV worst sample | 1.7 mV, tt | met |
+| az_stability, phase margin of each auto-zero loop | 60 deg at least | 91.9 deg | 76.9 deg, ss_cold | met |
+| function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.9005 V | 0.9005 V, tt | met |
+| function, the same at every corner | 0.885 to 0.915 V | 0.9005 V | 0.8994 V, ff_cold | met |
+| quiescent, VIN current at no load | 120 uA at most | 79.1 uA (analog blocks only) | 79.1 uA, tt | met |
+| model_droop, model against transistors | 15 % at most | not built | | pending |
+| efficiency (stretch), model at 5 mA | 97 % at least | not built | | printed only |
+| controller_bench, controller_reset | 0 at most | not built | | pending |
+| controller_setup, controller_hold, controller_route | slack 0 at least, 0 violations | not built | | pending |
+| phase_gap, non-overlap gap (block budget) | 0.3 to 1 ns | 0.590 ns | 0.384 ns ff_cold, 0.966 ns ss_cold | met |
+| phase_supply, phase generator current (block budget) | 15 uA at most | 15.6 uA | 15.6 uA, tt | pending |
+| comparator_supply, one copy (block budget) | 30 uA at most | 26.9 uA | 26.9 uA, tt | met |
+| comparator_resolve, 1 mV either way (block budget) | 5 ns at most | 2.62 ns | 5.44 ns, ss_cold | pending |
+| unit_current, one array unit (block budget) | 610 uA at most | 375 uA | 596 uA, ff_cold | met |
+| array_trough, whole array at VIN 21 mV low (block budget) | 5.4 mA at least | 10.96 mA | 5.48 mA, ss_hot | met |
+| divider_ratio, error against 0.5 (block budget) | within 0.3 % | -0.0001 % | -0.0001 %, all | met |
+
+The quiescent figure leaves out the controller, which is not simulated as transistors. The kit's typical Liberty puts its 32 flip-flops near 100 uA at 120 MHz CLKC, so the controller must gate its clock before the row can be taken as met for the whole IP (design review R10).
 
 ## 2 Pins
 
