@@ -3,9 +3,9 @@
    design_notes.rst : WISP-RAIL design notes and failures met
    ==========================================================================
 
-=====================
+======================
 WISP-RAIL design notes
-=====================
+======================
 
 1. Unit spread and ballast
 ==========================
@@ -67,14 +67,14 @@ VOUT from the derivative cap, and by a lag of (C_A / C_P) tau_avg from the
 averaging branch. The first comparator cut had C_P 20 fF, C_A 17 fF and C_D
 10 fF, so the lead of 8 ns was more than cancelled by 14 ns of averaging lag.
 The loop then ran a limit cycle of codes 0 to 7 and 57 mV peak to peak at
-1 mA (function bench, schematic, tt).
+1 mA (function bench, 2 us at tt, schematic).
 
 The caps were moved to C_P 30 fF, C_A 6 fF and C_D 18 fF. C_P plus C_A stays
 inside the 37 fF sampling budget of each copy, tau_D is 2 (C_D / C_P) times
-the 8 ns compare phase, or 9.6 ns, and the averaging lag falls to 3.4 ns. On
-the same bench the cycle shrank to codes 1 to 4 and 9.8 mV. A still larger
-C_D (24 and 28 fF) settled faster after the load ramp but gave the same
-steady cycle, and was dropped because it breaks the 10 ns bound on tau_D.
+the 8 ns compare phase, or 9.6 ns, and the averaging lag falls to 3.4 ns. In
+1.4 us runs of the same bench at tt (schematic) the cycle shrank to codes 1
+to 4 and 9.8 mV. A still larger C_D (24 and 28 fF) settled faster after the
+load ramp but gave the same steady cycle, and was dropped because it breaks the 10 ns bound on tau_D.
 
 Four codes rather than the three of the ripple budget remain. The budget's
 bound of 2.5 Iu/(C f) over three codes assumes that a decision acts at once.

@@ -17,7 +17,7 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
 
 ## 1 Results
 
-The table gives each row of the sign-off configuration: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. Every figure comes from the schematic, since no block is drawn yet, and from the whole `signoff run signoff/wisp_rail.toml` of the first cut (figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason.
+The table gives each row of the sign-off configuration: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. Every figure comes from the schematic, since no block is drawn yet, and from the whole `signoff run signoff/wisp_rail.toml` of the first cut at commit e811e1a (figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | Typical (tt) | Worst, where | Status |
 |---|---|---|---|---|
