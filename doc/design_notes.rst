@@ -223,3 +223,37 @@ its fix.
        which at ff_cold still held the tail of the start-up overshoot to VIN,
        and read 0.917 V.
      - Every load is judged over the last 0.6 us of its plateau.
+   * - pda_comparator
+     - The transmission gate at X1 left -6 mV on X1 when it opened, about
+       9 mV at VFB.
+     - Half-size dummies on the complementary phase, the X1 pair trimmed to
+       0.48 um against the systematic part at tt.
+   * - pda_comparator
+     - Y1 jumped 15 mV at the AZE edge and stage 2 stored it. Y1 recovered in
+       4 ns and left about 1 mV of offset.
+     - Dummies on the output side of every auto-zero switch.
+   * - pda_comparator
+     - P and A fell 4 mV while floating in the non-overlap gap, which cost
+       about 5 ns of resolve time.
+     - Dummies on P and A.
+   * - pda_comparator
+     - The CP switch's channel charge stayed on VFB (22.5 kOhm, no cap) and on
+       the 17 ns averaging node F into the compare phase, about 0.7 mV.
+     - Dummies on the VFB and F sides of the switches.
+   * - pda_comparator
+     - A pass-gate latch shared its charge with Y3 at every CP edge, pulled
+       Y3 by 0.25 V and cost 3 to 5 ns.
+     - The latch input is a clocked copy of the stage 3 inverter, whose trip
+       matches where Y3 rests.
+   * - pda_comparator
+     - At ss_cold X1 ended auto-zero 0.8 to 2.6 mV apart depending on the
+       previous decision, through the switch RC and stage 2 pulling on Y1.
+     - 10 uA in stage 1, 2 um stage 2 and 3 switches and a 16 fF C12, which
+       leave 0.27 mV at X1.
+   * - pda_comparator
+     - The Miller capacitance of stage 1 (about 25 fF) cut the X1 signal to
+       0.36 of VFB, and 1 mV took more than 5 ns at ss_cold.
+     - Stage 1 at L 0.4 um. The committed cut still takes 5.44 ns at ss_cold
+       and stands in the pending list. A later trim with a 25 fF C23 gave
+       4.46 ns on ideal phases, but is not committed because one offset
+       sample then stopped on a too-small time step.
