@@ -16,7 +16,7 @@ xcload vfb 0 cap_cmim w=5u l=5u       ; about two C_P copies, 38 fF
 vdummy vdd 0 {vdd}
 rdummy vdd 0 1meg
 
-.tran 10p 60n
+.tran 10p 120n
 .control
 run
 
@@ -34,9 +34,22 @@ if vout_dc > 0
 end
 
 * settling to 50 uV of the new level after a 10 mV step on VOUT
-meas tran t_settle when v(vfb)=0.45495 rise=1 from=20n
-if t_settle > 0
-  let settle_ns = 1e9 * (t_settle - 20n)
-  print settle_ns
+* The level is read at the end of the run, because mismatch moves it, and
+* the last crossing of either edge of the band counts, because the wide
+* segments' substrate capacitance gives a dip after the first edge.
+let vfb_end = -1
+let t_high = 0
+let t_low = 0
+meas tran vfb_end avg v(vfb) from=110n to=120n
+if vfb_end > 0
+  let level_high = vfb_end + 50e-6
+  let level_low = vfb_end - 50e-6
+  meas tran t_high when v(vfb)=$&level_high cross=last from=20n
+  meas tran t_low when v(vfb)=$&level_low cross=last from=20n
+  let t_settle = max(t_high, t_low)
+  if t_settle > 20n
+    let settle_ns = 1e9 * (t_settle - 20n)
+    print settle_ns
+  end
 end
 .endc

@@ -285,6 +285,8 @@ foreach bench {function regulation} {
 set status [catch {exec tclsh [file join $root scripts figures.tcl] nosuchbench $scratch} message]
 record figures.unknown_bench [expr {$status == 1}] "exit status $status"
 
+source [file join $root tests lag_tests.tcl]
+
 # ------------------------------------------------------------------------------
 # Summary
 # ------------------------------------------------------------------------------

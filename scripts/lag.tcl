@@ -1,0 +1,179 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# lag.tcl : loop lag from the comparator and path runs
+# ==============================================================================
+# Usage: tclsh scripts/lag.tcl
+# Runs as a command bench. SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST
+# come from signoff, and the netlist holds every leaf block.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval lag {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable settle      6e-9
+    variable minimumStep 0.1e-3
+    variable osdi        {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
+}
+
+# ------------------------------------------------------------------------------
+# Edge to current step
+# ------------------------------------------------------------------------------
+
+# Delay from each clock edge between from and to until the current crosses the
+# midpoint of the step that follows it. An edge after which the current moves
+# by less than minimumStep within settle is no step and is passed over.
+proc lag::edge_delays {times clock current threshold from to} {
+    variable settle
+    variable minimumStep
+    set edges [lsort -real [concat \
+        [measure::crossings $times $clock $threshold rise] \
+        [measure::crossings $times $clock $threshold fall]]]
+    set delays {}
+    foreach edge $edges {
+        if {$edge < $from || $edge + $settle > $to} {
+            continue
+        }
+        set before [measure::at $times $current $edge]
+        set after [measure::at $times $current [expr {$edge + $settle}]]
+        if {abs($after - $before) < $minimumStep} {
+            continue
+        }
+        set level [expr {0.5 * ($before + $after)}]
+        set direction [expr {$after > $before ? "rise" : "fall"}]
+        set step {}
+        foreach crossing [measure::crossings $times $current $level $direction] {
+            if {$crossing > $edge} {
+                set step $crossing
+                break
+            }
+        }
+        if {$step eq "" || $step > $edge + $settle} {
+            error "the current step after the edge at $edge has no midpoint crossing"
+        }
+        lappend delays [expr {$step - $edge}]
+    }
+    if {[llength $delays] == 0} {
+        error "no current step follows a clock edge between $from and $to"
+    }
+    return $delays
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# A bench deck rewritten for this run: the header and the sign-off netlist
+# replace the deck's own includes of the leaf blocks.
+proc lag::deck {bench header netlist} {
+    variable root
+    set channel [open [file join $root benches $bench] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            if {[regexp {^\.\./circuits/} $path] && [file tail $path] ne "wisp_rail.spice"} {
+                continue
+            }
+            set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file normalize [file join $root benches $path]]
+            }
+            set line ".include $path"
+        }
+        set line [string map [list {$ROOT} $root] $line]
+        lappend out $line
+    }
+    return [join $out "\n"]
+}
+
+proc lag::simulate {name text folder} {
+    variable osdi
+    set work [file join $folder $name]
+    file mkdir $work
+    set channel [open [file join $work .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    foreach model $osdi {
+        puts $channel "osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model"
+    }
+    close $channel
+    set channel [open [file join $work run.sp] w]
+    puts $channel $text
+    close $channel
+
+    set here [pwd]
+    cd $work
+    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    cd $here
+    set channel [open [file join $work run.log] r]
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice stopped on $name: $message"
+    }
+    if {[regexp -line {^.*(Error|error:|Timestep too small).*$} $log line]} {
+        error "ngspice reported on $name: $line"
+    }
+    return $log
+}
+
+# value printed as NAME = NUMBER in an ngspice log, exactly once
+proc lag::printed {log name} {
+    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $log]
+    if {[llength $values] != 2} {
+        error "the run printed [expr {[llength $values] / 2}] values of $name, not one"
+    }
+    set value [lindex $values 1]
+    if {![string is double -strict $value]} {
+        error "$name = '$value' is not a number"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+proc lag::main {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+
+    # comparator share
+    set log [simulate comparator [deck comparator.sp $header $netlist] $folder]
+    set comparator [printed $log ramp_delay_ns]
+
+    # CLK edge to array current
+    simulate path [deck lag_path.sp $header $netlist] $folder
+    set table [measure::read_table [file join $folder path wave.txt]]
+    set times [measure::column $table time]
+    set clock [measure::column $table clk]
+    set threshold [expr {0.5 * [tcl::mathfunc::max {*}$clock]}]
+    set current [measure::column $table iarray]
+
+    # The code climbs until VOUT is moved at 120 ns, and falls after it. The
+    # steps around the move carry its charging spike and are left out.
+    set delays [concat \
+        [edge_delays $times $clock $current $threshold 25e-9 115e-9] \
+        [edge_delays $times $clock $current $threshold 125e-9 [lindex $times end]]]
+    set path [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]
+
+    puts [format "comparator_delay_ns = %.4f" $comparator]
+    puts [format "edge_to_current_ns = %.4f" $path]
+    puts [format "steps = %d" [llength $delays]]
+    puts [format "lag_ns = %.4f" [expr {$comparator + $path}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[catch {lag::main} message]} {
+        puts stderr "lag.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,71 @@
+# ==============================================================================
+# lag_tests.tcl : known-answer tests of the loop lag measurement
+# ==============================================================================
+# Sourced by run_tests.tcl, which supplies record, near, fails and grid.
+
+source [file join $root scripts lag.tcl]
+
+# ------------------------------------------------------------------------------
+# Staircase with known delays
+# ------------------------------------------------------------------------------
+# A 60 MHz clock, and a current that steps by 0.4 mA after each edge: up with
+# 1.2 ns after rising edges and 1.6 ns after falling ones until 100 ns, then
+# down with 1.6 ns and 1.2 ns. Each step ramps over 0.2 ns.
+
+proc staircase {times delayRise delayFall turn} {
+    set period 16.667e-9
+    set edges {}
+    for {set index 0} {$index < 14} {incr index} {
+        set rise [expr {2e-9 + $index * $period}]
+        set fall [expr {$rise + $period / 2}]
+        lappend edges [list $rise [expr {$rise < $turn ? $delayRise : $delayFall}]]
+        lappend edges [list $fall [expr {$fall < $turn ? $delayFall : $delayRise}]]
+    }
+    set clock {}
+    set current {}
+    foreach time $times {
+        set phase [expr {fmod($time - 2e-9 + 100 * $period, $period)}]
+        lappend clock [expr {$time >= 2e-9 && $phase < $period / 2 ? 1.2 : 0.0}]
+        set level 0.0
+        foreach edge $edges {
+            lassign $edge at delay
+            set start [expr {$at + $delay - 0.1e-9}]
+            set share [expr {min(1.0, max(0.0, ($time - $start) / 0.2e-9))}]
+            set sign [expr {$at < $turn ? 1.0 : -1.0}]
+            set level [expr {$level + $sign * 0.4e-3 * $share}]
+        }
+        lappend current [expr {1e-3 + $level}]
+    }
+    return [list $clock $current]
+}
+
+set times [grid 0 230e-9 0.02e-9]
+lassign [staircase $times 1.2e-9 1.6e-9 100e-9] clock current
+set delays [lag::edge_delays $times $clock $current 0.6 5e-9 220e-9]
+near lag.worst [tcl::mathfunc::max {*}$delays] 1.6e-9 1e-2
+near lag.best [tcl::mathfunc::min {*}$delays] 1.2e-9 1e-2
+record lag.count [expr {[llength $delays] >= 24}] "[llength $delays] steps"
+
+# the same with the delays swapped between the edges
+lassign [staircase $times 1.6e-9 1.2e-9 100e-9] clock current
+set delays [lag::edge_delays $times $clock $current 0.6 5e-9 220e-9]
+near lag.worst_swapped [tcl::mathfunc::max {*}$delays] 1.6e-9 1e-2
+near lag.best_swapped [tcl::mathfunc::min {*}$delays] 1.2e-9 1e-2
+
+# falling steps alone
+set delays [lag::edge_delays $times $clock $current 0.6 105e-9 220e-9]
+near lag.falling_worst [tcl::mathfunc::max {*}$delays] 1.6e-9 1e-2
+near lag.falling_best [tcl::mathfunc::min {*}$delays] 1.2e-9 1e-2
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+set flat [lmap time $times {expr {1e-3}}]
+fails lag.no_step {no current step} {lag::edge_delays $times $clock $flat 0.6 5e-9 220e-9}
+
+set log "ramp_delay_ns = 8.500000e-01\nother = 1\n"
+near lag.printed [lag::printed $log ramp_delay_ns] 0.85 1e-9
+fails lag.printed_missing {printed 0 values} {lag::printed "other = 1" ramp_delay_ns}
+fails lag.printed_twice {printed 2 values} {lag::printed "$log$log" ramp_delay_ns}
+fails lag.printed_garbled {not a number} {lag::printed "ramp_delay_ns = fast" ramp_delay_ns}
