@@ -62,28 +62,39 @@ proc lag::edge_delays {times clock current threshold from to} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# A bench deck rewritten for this run: the header and the sign-off netlist
-# replace the deck's own includes of the leaf blocks.
-proc lag::deck {bench header netlist} {
-    variable root
-    set channel [open [file join $root benches $bench] r]
+proc lag::lines {path} {
+    set channel [open $path r]
     set lines [split [read $channel] "\n"]
     close $channel
+    return $lines
+}
 
+# A bench deck rewritten for this run: the header and the sign-off netlist
+# replace the deck's own includes of the leaf blocks and the kit's buffer,
+# and the top is written
+# in place, because ngspice does not expand $ROOT in the d_cosim path.
+proc lag::deck {bench header netlist} {
+    variable root
+    set lines [lines [file join $root benches $bench]]
     set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            if {[regexp {^\.\./circuits/} $path] && [file tail $path] ne "wisp_rail.spice"} {
-                continue
-            }
             set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
             if {[file pathtype $path] ne "absolute"} {
                 set path [file normalize [file join $root benches $path]]
             }
+            if {[file tail $path] eq "wisp_rail.spice"} {
+                foreach top [lines $path] {
+                    lappend out [string map [list {$ROOT} $root] $top]
+                }
+                continue
+            }
+            if {[file tail [file dirname $path]] eq "circuits" || [file tail $path] eq "sg13g2_stdcell.spice"} {
+                continue
+            }
             set line ".include $path"
         }
-        set line [string map [list {$ROOT} $root] $line]
-        lappend out $line
+        lappend out [string map [list {$ROOT} $root] $line]
     }
     return [join $out "\n"]
 }
@@ -113,7 +124,7 @@ proc lag::simulate {name text folder} {
     if {$status} {
         error "ngspice stopped on $name: $message"
     }
-    if {[regexp -line {^.*(Error|error:|Timestep too small).*$} $log line]} {
+    if {[regexp -nocase -line {^.*(error|cannot|failed|timestep too small).*$} $log line]} {
         error "ngspice reported on $name: $line"
     }
     return $log
