@@ -127,13 +127,14 @@ while k < 2
   end
 
   if valid
-    let gap_ns        = 1e9 * (t_follow - t_lead)
-    let early_ns      = 1e9 * (t_lead - t_lead_e)
-    let early_rise_ps = 1e12 * (t_follow_e - t_follow)
-    let clkc_delay_ns = 1e9 * (t_clkc_up - t_clk)
-    let clkc_width_ns = 1e9 * (t_clkc_down - t_clkc_up)
-    let sel_setup_ns  = 1e9 * (t_clkc_up - t_sel)
-    print gap_ns early_ns early_rise_ps clkc_delay_ns clkc_width_ns sel_setup_ns
+    let gap_ns             = 1e9 * (t_follow - t_lead)
+    let early_ns           = 1e9 * (t_lead - t_lead_e)
+    let early_rise_ps      = 1e12 * (t_follow_e - t_follow)
+    let clkc_delay_ns      = 1e9 * (t_clkc_up - t_clk)
+    let clkc_width_ns      = 1e9 * (t_clkc_down - t_clkc_up)
+    let clkc_after_lead_ns = 1e9 * (t_clkc_up - t_lead)
+    let sel_setup_ns       = 1e9 * (t_clkc_up - t_sel)
+    print gap_ns early_ns early_rise_ps clkc_delay_ns clkc_width_ns clkc_after_lead_ns sel_setup_ns
 
     * one skew figure for each phase and complement pair
     let skew_ps = 1e12 * abs(t_lead - t_lead_b)
