@@ -124,10 +124,22 @@ proc lag::simulate {name text folder} {
     if {$status} {
         error "ngspice stopped on $name: $message"
     }
-    if {[regexp -nocase -line {^.*(error|cannot|failed|timestep too small).*$} $log line]} {
-        error "ngspice reported on $name: $line"
-    }
+    check_log $name $log
     return $log
+}
+
+# A warning is passed over, since ngspice warns on every operating point that
+# needs source stepping. A library that did not load leaves the run going
+# without the controller, so it must stop the bench too.
+proc lag::check_log {name log} {
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {warning} $line]} {
+            continue
+        }
+        if {[regexp -nocase {error|cannot open|failed to load|timestep too small|aborted} $line]} {
+            error "ngspice reported on $name: $line"
+        }
+    }
 }
 
 # value printed as NAME = NUMBER in an ngspice log, exactly once

@@ -69,3 +69,8 @@ near lag.printed [lag::printed $log ramp_delay_ns] 0.85 1e-9
 fails lag.printed_missing {printed 0 values} {lag::printed "other = 1" ramp_delay_ns}
 fails lag.printed_twice {printed 2 values} {lag::printed "$log$log" ramp_delay_ns}
 fails lag.printed_garbled {not a number} {lag::printed "ramp_delay_ns = fast" ramp_delay_ns}
+
+set clean "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op finished successfully\n"
+record lag.log_warning [expr {[catch {lag::check_log path $clean}] == 0}] "a warning stopped the bench"
+fails lag.log_library {Cannot open} {lag::check_log path "${clean}Cannot open shared library x.so"}
+fails lag.log_timestep {Timestep too small} {lag::check_log path "doAnalyses: TRAN:  Timestep too small"}
