@@ -1,35 +1,16 @@
-* WISP-RAIL quiescent: VIN current at no load, clock running, 2 us
+* WISP-RAIL quiescent: VIN current at no load, clock running, 1 us
 * ==============================================================================
 * quiescent.sp : VIN current at no load
 * ==============================================================================
 
-.include ../circuits/wisp_rail.spice
-.include ../circuits/phase_generator.spice
-.include ../circuits/pda_comparator.spice
-.include ../circuits/power_array.spice
-.include ../circuits/feedback_divider.spice
-.include ../circuits/output_cap.spice
-.include code_sense.inc
+.param trelease=20n
+.include loop_top.inc
 
-* supply, clock, reference and reset
-vvin  vin_src 0 {vdd}
-rvin  vin_src vin 0.2
-vclk  clk_src 0 pulse(0 {vdd} 2n 100p 100p 8.233n 16.667n)
-rclk  clk_src clk 200
-vvref vref_src 0 0.45
-rvref vref_src vref 10k
-vrst  rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
-rrst  rst_src rst_n 1k
-
-xdut vin 0 vout vref clk rst_n wisp_rail
+vvin vin_src 0 {vdd}
 
 .ic v(vout)=0.9 v(xdut.vfb)=0.45
 
-* Loop runs use SPICE's default reltol. The block benches' 1e-4 takes three
-* times the time points here, and no loop figure needs better than 1 mV.
-.option reltol=1e-3
-
-.tran 0.1n 2u
+.tran 0.1n 1u
 
 .control
 set wr_singlescale
@@ -39,6 +20,7 @@ set wr_vecnames
 set xtrtol=7
 save i(vvin)
 run
+rusage totaltime traniter tranpoints accept rejected
 linearize
 let ivin = i(vvin)
 wrdata wave.txt ivin

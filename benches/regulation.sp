@@ -1,38 +1,22 @@
-* WISP-RAIL regulation: start-up, then 0.2, 1 and 5 mA over 6 us
+* WISP-RAIL regulation: start-up, then 0.2, 1 and 5 mA over 3.65 us
 * ==============================================================================
 * regulation.sp : start-up and mean VOUT at three loads
 * ==============================================================================
 
-.include ../circuits/wisp_rail.spice
-.include ../circuits/phase_generator.spice
-.include ../circuits/pda_comparator.spice
-.include ../circuits/power_array.spice
-.include ../circuits/feedback_divider.spice
-.include ../circuits/output_cap.spice
-.include code_sense.inc
+.param trelease=110n
+.include loop_top.inc
 
-* supply, clock, reference and reset
-vvin  vin_src 0 pwl(0 0 100n {vdd})
-rvin  vin_src vin 0.2
-vclk  clk_src 0 pulse(0 {vdd} 2n 100p 100p 8.233n 16.667n)
-rclk  clk_src clk 200
-vvref vref_src 0 0.45
-rvref vref_src vref 10k
-vrst  rst_src 0 pwl(0 0 300n 0 300.1n {vdd})
-rrst  rst_src rst_n 1k
-
-xdut vin 0 vout vref clk rst_n wisp_rail
+vvin vin_src 0 pwl(0 0 100n {vdd})
 
 * load
-* 0.2 mA from reset release, 1 mA from 2.5 us and 5 mA from 4 us
+* Each level is judged over its last 0.5 us. Start-up gets 1.4 us before the
+* 0.2 mA window, because the counter overshoots and only the 0.2 mA sink
+* brings VOUT back down (about 220 mV at 0.2 mV/ns at tt). The 1 mA step
+* gets 0.25 us and the slower 5 mA ramp 0.25 us after it ends.
 vsense vout load 0
-iload  load 0 pwl(0 0 300n 0 350n 0.2m 2.5u 0.2m 2.6u 1m 4u 1m 4.3u 5m)
+iload  load 0 pwl(0 0 110n 0 160n 0.2m 2u 0.2m 2.05u 1m 2.8u 1m 2.9u 5m)
 
-* Loop runs use SPICE's default reltol. The block benches' 1e-4 takes three
-* times the time points here, and no loop figure needs better than 1 mV.
-.option reltol=1e-3
-
-.tran 0.1n 6u
+.tran 0.1n 3.65u
 
 .control
 set wr_singlescale
@@ -42,6 +26,7 @@ set wr_vecnames
 set xtrtol=7
 save v(vout) v(code) i(vsense) v(rst_n)
 run
+rusage totaltime traniter tranpoints accept rejected
 linearize
 let vout = v(vout)
 let code = v(code)

@@ -8,11 +8,12 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval figures {
-    variable band      0.015
-    variable settled   0.6e-6
-    variable loads     {vout_mean_200u 0.2e-3 vout_mean_1m 1e-3 vout_mean_5m 5e-3}
-    variable toneHz    1e6
-    variable tonePeriods 3
+    variable band        0.015
+    variable settled     0.5e-6
+    variable loads       {vout_mean_200u 0.2e-3 vout_mean_1m 1e-3 vout_mean_5m 5e-3}
+    variable baseline    0.15e-6
+    variable toneHz      1e6
+    variable tonePeriods 2
 }
 
 proc figures::say {name value} {
@@ -78,7 +79,7 @@ proc figures::regulation {table} {
     set load [measure::column $table iload]
     set reset [measure::column $table rst]
 
-    # Each load is judged over the last 0.6 us of its plateau, after the
+    # Each load is judged over the last 0.5 us of its plateau, after the
     # loop has settled from the step or the start-up before it.
     foreach {name level} $loads {
         lassign [plateau $times $load $level] start end
@@ -102,29 +103,42 @@ proc figures::regulation {table} {
 
 proc figures::load_step {table} {
     variable band
+    variable baseline
     set times [measure::column $table time]
     set vout [measure::column $table vout]
     set load [measure::column $table iload]
 
     set rises [measure::crossings $times $load 1.5e-3 rise]
-    set falls [measure::crossings $times $load 1.5e-3 fall]
     if {[llength $rises] == 0} {
         error "the load never steps from 1 to 2 mA"
     }
     say steps [llength $rises]
-    foreach rise $rises {
-        set fall [lindex $times end]
-        foreach candidate $falls {
-            if {$candidate > $rise} {
-                set fall $candidate
-                break
-            }
+
+    # The load returns slowly after each step, so every step is judged up to
+    # the next one. A step that never recovers leaves recovery_us out.
+    set droops {}
+    set recoveries {}
+    set unsettled 0
+    foreach rise $rises next [concat [lrange $rises 1 end] [list [lindex $times end]]] {
+        set mean [measure::mean $times $vout [expr {$rise - $baseline}] $rise]
+        set droop [expr {1e3 * [measure::droop $times $vout [expr {$rise - $baseline}] $rise $next]}]
+        lappend droops $droop
+        say step_droop_mv $droop
+        if {[catch {measure::settling $times $vout $rise $next $mean $band} recovery]} {
+            puts stderr "figures.tcl: step at [format %.4g $rise] s: $recovery"
+            incr unsettled
+            continue
         }
-        set before [expr {$rise - 0.3e-6}]
-        set baseline [measure::mean $times $vout $before $rise]
-        say droop_mv [expr {1e3 * [measure::droop $times $vout $before $rise $fall]}]
-        try recovery_us {expr {1e6 * [measure::settling $times $vout $rise $fall $baseline $band]}}
+        lappend recoveries [expr {1e6 * $recovery}]
+        say step_recovery_us [expr {1e6 * $recovery}]
     }
+
+    say droop_mv [tcl::mathfunc::max {*}$droops]
+    if {$unsettled} {
+        puts stderr "figures.tcl: no recovery_us: $unsettled of [llength $rises] steps never recover"
+        return
+    }
+    say recovery_us [tcl::mathfunc::max {*}$recoveries]
 }
 
 proc figures::supply_tone {table} {

@@ -172,7 +172,7 @@ foreach time [grid 0 8e-6 2e-9] {
     set vout [expr {$time < 0.2e-6 ? 0.0 : $target * (1 - exp(-($time - 0.2e-6) / 100e-9))}]
     set code [expr {$time < 3e-6 ? 1 : ($time < 5e-6 ? 3 : 12 + int($time / 8e-9) % 3)}]
     if {$time >= 5e-6} {
-        set vout [expr {$vout + 0.006 * sin(2 * $pi * 5e6 * $time)}]
+        set vout [expr {$vout + 0.006 * sin(2 * $pi * 4e6 * $time)}]
     }
     lappend rows [list $time $vout $code $load $reset]
 }
@@ -200,34 +200,38 @@ set found [run_figures regulation $folder]
 record regulation.unsettled_startup [expr {![dict exists $found startup_us]}] "startup_us printed: $found"
 near regulation.unsettled_mean_5m [dict get $found vout_mean_5m] 0.9 1e-6
 
-# load_step: four dips of 20, 40, 30 and 10 mV, each recovering with 60 ns
-set folder [file join $scratch load_step]
-set depths {0.020 0.040 0.030 0.010}
-set starts {1.0e-6 2.0042e-6 3.0083e-6 4.0125e-6}
-set rows {}
-foreach time [grid 0 5e-6 1e-9] {
-    set load 1e-3
-    set vout 0.9
-    foreach start $starts depth $depths {
-        if {$time >= $start && $time < $start + 0.6e-6} {
-            set load 2e-3
-            set age [expr {($time - $start) / 60e-9}]
-            set vout [expr {0.9 - $depth * $age * exp(1 - $age)}]
+# load_step: four 1 to 2 mA steps 0.554 us apart, each held 0.3 us and
+# returned over 0.1 us, with dips that recover with 30 ns
+proc step_wave {folder depths stuck} {
+    set starts {0.25e-6 0.804167e-6 1.358333e-6 1.9125e-6}
+    set rows {}
+    foreach time [grid 0 2.46e-6 1e-9] {
+        set load 1e-3
+        set vout 0.9
+        foreach start $starts depth $depths index {1 2 3 4} {
+            set age [expr {$time - $start}]
+            if {$age < 0 || $age >= 0.554e-6} {
+                continue
+            }
+            if {$age < 0.3e-6} {
+                set load 2e-3
+            } elseif {$age < 0.4e-6} {
+                set load [expr {2e-3 - 1e-3 * ($age - 0.3e-6) / 0.1e-6}]
+            }
+            set vout [expr {0.9 - $depth * $age / 30e-9 * exp(1 - $age / 30e-9)}]
+            if {$index == $stuck && $age > 60e-9} {
+                set vout [expr {0.9 - $depth}]
+            }
         }
+        lappend rows [list $time $vout $load]
     }
-    lappend rows [list $time $vout $load]
+    write_wave $folder {time vout iload} $rows
 }
-write_wave $folder {time vout iload} $rows
-set found [run_figures load_step $folder]
-near load_step.count [lindex [dict get $found steps] 0] 4 0
-foreach depth $depths value [dict get $found droop_mv] index {1 2 3 4} {
-    near load_step.droop$index $value [expr {1e3 * $depth}] 1e-2
-}
-# Back inside 15 mV once age exp(1 - age) falls to 15 mV over the depth.
-foreach depth $depths value [dict get $found recovery_us] index {1 2 3 4} {
+
+# time for age exp(1 - age) to fall to 15 mV over the depth, 30 ns ages
+proc recovery_answer {depth} {
     if {$depth <= 0.015} {
-        near load_step.recovery$index $value 0.0 0
-        continue
+        return 0.0
     }
     set low 1.0
     set high 20.0
@@ -239,8 +243,27 @@ foreach depth $depths value [dict get $found recovery_us] index {1 2 3 4} {
             set high $age
         }
     }
-    near load_step.recovery$index $value [expr {$age * 0.060}] 2e-2
+    return [expr {$age * 0.030}]
 }
+
+foreach {order depths} {worst_second {0.020 0.040 0.030 0.010} worst_first {0.040 0.020 0.030 0.010} worst_last {0.010 0.030 0.020 0.040}} {
+    set folder [file join $scratch load_step_$order]
+    step_wave $folder $depths 0
+    set found [run_figures load_step $folder]
+    near load_step.$order.count [dict get $found steps] 4 0
+    foreach depth $depths value [dict get $found step_droop_mv] index {1 2 3 4} {
+        near load_step.$order.droop$index $value [expr {1e3 * $depth}] 1e-2
+    }
+    near load_step.$order.droop [dict get $found droop_mv] 40.0 1e-2
+    near load_step.$order.recovery [dict get $found recovery_us] [recovery_answer 0.040] 2e-2
+}
+
+# the third step stays 20 mV down: no recovery_us, the droop still stands
+set folder [file join $scratch load_step_stuck]
+step_wave $folder {0.010 0.015 0.020 0.012} 3
+set found [run_figures load_step $folder]
+record load_step.stuck_recovery [expr {![dict exists $found recovery_us]}] "recovery_us printed: $found"
+near load_step.stuck_droop [dict get $found droop_mv] 20.0 1e-2
 
 # supply tone: 2 mV of 1 MHz on VOUT for 20 mV on VIN
 set folder [file join $scratch supply_tone]
