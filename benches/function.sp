@@ -26,7 +26,7 @@ set wr_vecnames
 set xtrtol=7
 save v(vout) v(code) i(vsense)
 run
-rusage totaltime traniter tranpoints accept rejected
+rusage traniter tranpoints accept rejected
 linearize
 let vout = v(vout)
 let code = v(code)

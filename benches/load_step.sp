@@ -41,7 +41,7 @@ set wr_vecnames
 set xtrtol=7
 save v(vout) i(vsense)
 run
-rusage totaltime traniter tranpoints accept rejected
+rusage traniter tranpoints accept rejected
 linearize
 let vout = v(vout)
 let iload = i(vsense)

@@ -20,7 +20,7 @@ set wr_vecnames
 set xtrtol=7
 save i(vvin)
 run
-rusage totaltime traniter tranpoints accept rejected
+rusage traniter tranpoints accept rejected
 linearize
 let ivin = i(vvin)
 wrdata wave.txt ivin

@@ -26,7 +26,7 @@ set wr_vecnames
 set xtrtol=7
 save v(vout) v(vin)
 run
-rusage totaltime traniter tranpoints accept rejected
+rusage traniter tranpoints accept rejected
 linearize
 let vout = v(vout)
 let vin = v(vin)
