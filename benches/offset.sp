@@ -103,7 +103,7 @@ rfbb  vfbb_src vfbb 22.5k
 
 .control
 run
-rusage totaltime traniter tranpoints accept rejected
+rusage traniter tranpoints accept rejected
 
 * ------------------------------------------------------------------------------
 * Trip points
