@@ -63,6 +63,8 @@ iin1  0 xdut.x1 dc 0 ac 0
 iout1 0 xdut.y1 dc 0 ac 0
 iin2  0 xdut.x2 dc 0 ac 0
 iout2 0 xdut.y2 dc 0 ac 0
+iin3  0 xdut.x3 dc 0 ac 0
+iout3 0 xdut.y3 dc 0 ac 0
 
 .control
 op
@@ -122,6 +124,34 @@ if loop_mag[0] > 1 & loop_mag[length(loop_mag) - 1] < 1
   meas ac unity2 when loop_mag=1 fall=1
   meas ac phase2 find loop_deg at=unity2
   let phase_margin_deg = 180 + phase2
+  print phase_margin_deg
+end
+
+* ------------------------------------------------------------------------------
+* Stage 3
+* ------------------------------------------------------------------------------
+
+alter @iin3[acmag]=1
+ac dec 20 1e4 1e11
+let zii = v(xdut.x3)
+let zoi = v(xdut.y3)
+alter @iin3[acmag]=0
+alter @iout3[acmag]=1
+ac dec 20 1e4 1e11
+let zio = v(xdut.x3)
+let zoo = v(xdut.y3)
+let det = ac5.zii * zoo - zio * ac5.zoi
+let yii = zoo / det
+let yio = -zio / det
+let yoi = -ac5.zoi / det
+let yoo = ac5.zii / det
+let loop = -(yoi - yio) * yio / (yii * yoo - yio * yio)
+let loop_mag = mag(loop)
+let loop_deg = 180 / pi * cph(loop)
+if loop_mag[0] > 1 & loop_mag[length(loop_mag) - 1] < 1
+  meas ac unity3 when loop_mag=1 fall=1
+  meas ac phase3 find loop_deg at=unity3
+  let phase_margin_deg = 180 + phase3
   print phase_margin_deg
 end
 .endc

@@ -157,14 +157,50 @@ proc figures::quiescent {table} {
     say iq_ua [expr {-1e6 * [measure::mean $times [measure::column $table ivin] $from [lindex $times end]]}]
 }
 
+# Held load: the last settled window, and the code after each decision in
+# trace.txt beside the table. The code is read 5 ns after each CLK edge,
+# when the array has taken the decision of that edge.
+proc figures::loop_5m {table {folder ""}} {
+    variable settled
+    set times [measure::column $table time]
+    set vout [measure::column $table vout]
+    set code [measure::column $table code]
+    set clock [measure::column $table clk]
+    set to [lindex $times end]
+    set from [expr {$to - $settled}]
+    say vout_mean [measure::mean $times $vout $from $to]
+    say ripple_mv [expr {1e3 * [measure::peak_to_peak $times $vout $from $to]}]
+    say dither_codes [measure::codes_visited $times $code $from $to]
+    say code_mean [measure::mean $times $code $from $to]
+
+    set threshold [expr {0.5 * [tcl::mathfunc::max {*}$clock]}]
+    set edges [lsort -real [concat [measure::crossings $times $clock $threshold rise] \
+        [measure::crossings $times $clock $threshold fall]]]
+    set trace {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge + 5e-9 <= $to} {
+            lappend trace [expr {round([measure::at $times $code [expr {$edge + 5e-9}]])}]
+        }
+    }
+    if {[llength $trace] == 0} {
+        error "no CLK edge falls in the judged window"
+    }
+    if {$folder ne ""} {
+        set channel [open [file join $folder trace.txt] w]
+        puts $channel $trace
+        close $channel
+    }
+    return $trace
+}
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 proc figures::main {arguments} {
     lassign $arguments bench folder
-    if {$bench ni {function regulation load_step supply_tone quiescent}} {
-        error "usage: figures.tcl function|regulation|load_step|supply_tone|quiescent \[FOLDER\]"
+    if {$bench ni {function regulation load_step supply_tone quiescent loop_5m}} {
+        error "usage: figures.tcl function|regulation|load_step|supply_tone|quiescent|loop_5m \[FOLDER\]"
     }
     if {$folder eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)]} {
@@ -172,7 +208,12 @@ proc figures::main {arguments} {
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    $bench [measure::read_table [file join $folder wave.txt]]
+    set table [measure::read_table [file join $folder wave.txt]]
+    if {$bench eq "loop_5m"} {
+        loop_5m $table $folder
+    } else {
+        $bench $table
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -287,6 +287,31 @@ write_wave $folder {time ivin} $rows
 set found [run_figures quiescent $folder]
 near quiescent.iq [dict get $found iq_ua] 85.0 1e-2
 
+# held load: codes 12, 13, 14, 13 stepping 3 ns after each edge of a 60 MHz
+# clock, VOUT a 6 mV triangle about 0.901 V
+set folder [file join $scratch loop_5m]
+set rows {}
+set pattern {12 13 14 13}
+foreach time [grid 0 1.2e-6 0.1e-9] {
+    set phase [expr {fmod($time - 2e-9 + 1e-6, 16.667e-9)}]
+    set clock [expr {$time >= 2e-9 && $phase < 8.333e-9 ? 1.2 : 0.0}]
+    set decisions [expr {int(floor(($time - 2e-9 - 3e-9) / 8.3335e-9))}]
+    set code [lindex $pattern [expr {($decisions % 4 + 4) % 4}]]
+    set ramp [expr {fmod($time, 66.668e-9) / 66.668e-9}]
+    lappend rows [list $time [expr {0.901 + 0.006 * (abs(2 * $ramp - 1) - 0.5)}] $code $clock]
+}
+write_wave $folder {time vout code clk} $rows
+set found [run_figures loop_5m $folder]
+near loop_5m.mean [dict get $found vout_mean] 0.901 2e-4
+near loop_5m.ripple [dict get $found ripple_mv] 6.0 1e-2
+near loop_5m.codes [dict get $found dither_codes] 3 0
+near loop_5m.code_mean [dict get $found code_mean] 13.0 1e-2
+set channel [open [file join $folder trace.txt] r]
+set trace [string trim [read $channel]]
+close $channel
+record loop_5m.trace_length [expr {[llength $trace] >= 58 && [llength $trace] <= 61}] "[llength $trace] decisions in 0.5 us"
+record loop_5m.trace_pattern [expr {[lsort -unique -integer $trace] eq {12 13 14} && [lindex $trace 1] != [lindex $trace 0]}] "trace $trace"
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
@@ -298,7 +323,7 @@ fails input.time_backwards {does not increase} {measure::read_table [file join $
 fails input.header_only {fewer than two} {measure::read_table [file join $root tests cases header_only_wave.txt]}
 fails input.no_code {no column code} {measure::column [measure::read_table [file join $root tests cases no_code_wave.txt]] code}
 
-foreach bench {function regulation} {
+foreach bench {function regulation loop_5m} {
     set folder [file join $scratch bad_$bench]
     file mkdir $folder
     file copy -force [file join $root tests cases no_code_wave.txt] [file join $folder wave.txt]
