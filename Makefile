@@ -3,13 +3,17 @@
 # ==============================================================================
 
 CONFIG  := signoff/wisp_rail.toml
+RECORDS := signoff/records/records.toml
+JOBS    ?= 4
+CROSSED := ss_cold_fast_passives,ss_cold_passives_reversed,ss_hot_passives_reversed,ff_cold_passives_reversed,ff_hot_low_supply,ff_hot_low_supply_passives_reversed
+SWEEP   := 0.2m,0.5m,0.8m,1.1m,1.4m,1.7m,2.0m,2.3m,2.6m,2.9m,3.2m,3.5m,3.8m,4.1m,4.4m,4.7m,5.0m
 BUILD   := build
 COSIM   := $(BUILD)/cosim/wisp_ctrl_cosim.so
 RTL     := rtl/wisp_ctrl.sv rtl/wisp_ctrl_cosim.sv
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
 
-.PHONY: all cosim lint test loop spread signoff clean
+.PHONY: all cosim lint test loop spread trace sweep mismatch crossed signoff clean
 
 all: lint cosim
 
@@ -49,6 +53,28 @@ loop: cosim
 # unit current spread of the power array, bare and ballasted
 spread:
 	for corner in ss_hot ss_cold ff_cold; do $(SIGNOFF) sim $(CONFIG) power_array --corner $$corner || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Recorded runs
+# ------------------------------------------------------------------------------
+# Longer than CI allows. Each leaves spec/table.md and spec/values.csv in its
+# folder under build/records, and the design notes record what they gave.
+
+# 5 mA code trace at tt and ff_cold, in trace.txt of each run folder
+trace: cosim
+	$(SIGNOFF) sim $(RECORDS) loop_5m --corner tt,ff_cold -j 2 --out $(BUILD)/records/trace
+
+# load from 0.2 to 5 mA at ff_cold, worst ripple and codes
+sweep: cosim
+	$(SIGNOFF) sim $(RECORDS) loop_5m --corner ff_cold --at iload=$(SWEEP) -j $(JOBS) --out $(BUILD)/records/sweep
+
+# 5 mA loop and divider ratio with mismatch, five fixed seeds
+mismatch: cosim
+	$(SIGNOFF) sim $(RECORDS) loop_5m feedback_divider --corner tt,ss_hot,ff_cold --samples 5 -j $(JOBS) --out $(BUILD)/records/mismatch
+
+# each block's shortest bench at the crossed corners
+crossed: cosim
+	$(SIGNOFF) sim $(RECORDS) comparator az_loop phase_generator power_array feedback_divider function --corner $(CROSSED) -j $(JOBS) --out $(BUILD)/records/crossed
 
 signoff: all
 	for config in signoff/*.toml; do \

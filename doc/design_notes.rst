@@ -61,32 +61,277 @@ that 5.01 mA plus two units needs.
 2. Loop dynamics
 ================
 
-The comparator decides on the sum of three charges at its summing node. In
-VOUT terms the decision level moves by a lead of tau_D times the slope of
+2.1 PDA weights
+---------------
+
+The comparator decides on the sum of three charges at its summing node X1.
+In VOUT terms the decision level moves by a lead of tau_D times the slope of
 VOUT from the derivative cap, and by a lag of (C_A / C_P) tau_avg from the
 averaging branch. The first comparator cut had C_P 20 fF, C_A 17 fF and C_D
-10 fF, so the lead of 8 ns was more than cancelled by 14 ns of averaging lag.
-The loop then ran a limit cycle of codes 0 to 7 and 57 mV peak to peak at
-1 mA (function bench, 2 us at tt, schematic).
+10 fF, so the lead of 8 ns was more than cancelled by 14 ns of averaging lag,
+and the loop ran codes 0 to 7 and 57 mV peak to peak at 1 mA (function
+bench, 2 us at tt, schematic). C_P 30 fF, C_A 6 fF and C_D 18 fF give a
+tau_D of 9.6 ns and an averaging lag of 3.4 ns, within the 37 fF sampling
+budget of each copy.
 
-The caps were moved to C_P 30 fF, C_A 6 fF and C_D 18 fF. C_P plus C_A stays
-inside the 37 fF sampling budget of each copy, tau_D is 2 (C_D / C_P) times
-the 8 ns compare phase, or 9.6 ns, and the averaging lag falls to 3.4 ns. In
-1.4 us runs of the same bench at tt (schematic) the cycle shrank to codes 1
-to 4 and 9.8 mV. A still larger C_D (24 and 28 fF) settled faster after the
-load ramp but gave the same steady cycle, and was dropped because it breaks the 10 ns bound on tau_D.
+2.2 Lag
+-------
 
-Four codes rather than the three of the ripple budget remain. The budget's
-bound of 2.5 Iu/(C f) over three codes assumes that a decision acts at once.
-Here the current moves 1.3 ns after the clock edge (CLKC at 0.9 ns, then the
-controller, bridge and driver), a sixth of the decision interval, and a lead
-of one decision interval no longer holds the cycle to three codes. More lead
-would shift the mean at light load beyond the budget of design review R2.
-The dither row therefore stands open with its figure. The whole sign-off run
-of the first cut (schematic, later comparator sizes) gave 6 codes and
-21.8 mV at 5 mA at tt, 4 codes and 19.3 mV at ff_cold, 4 codes and 6.0 mV at
-ss_hot, and 3 codes and 2.0 mV at ss_cold. The function bench gave 9.6 mV
-peak to peak at 1 mA and tt around a mean code of 2.7.
+The loop's lag is the comparator chain's own delay through its trip plus
+the time from the CLK edge to the array current's step. The lag bench
+measures both: the comparator bench ramps VFB through the static trip at
+0.15 mV/ns with VOUT held, and the ramp delay runs from the time at which
+X1 passes its level of the trip run to the strobe at the fall of CP. The
+path deck holds VOUT 6 mV low and then 6 mV high, so the code steps at every
+decision, and takes the worst CLK edge to midpoint of the current step. The
+sum is held to 2 ns at tt and ff_cold and 2.5 ns at the slow corners.
+
+The table gives the lag of this cut (lag bench, schematic, runs of
+``signoff sim signoff/wisp_rail.toml lag --corner C`` at commit f4f03b0 with
+the check fix that followed it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Comparator (ns)
+     - CLK edge to current (ns)
+     - Lag (ns)
+     - Budget (ns)
+   * - tt
+     - 5.86
+     - 1.45
+     - 7.31
+     - 2.0
+   * - ff_cold
+     - 4.77
+     - 1.06
+     - 5.83
+     - 2.0
+   * - ss_cold
+     - 5.76
+     - 1.98
+     - 7.74
+     - 2.5
+   * - ss_hot
+     - 5.91
+     - 1.91
+     - 7.82
+     - 2.5
+
+The phase generator now turns each phase off straight through its NOR and
+brings CLKC 0.79 ns after the edge at tt (0.88 ns in the first cut), 0.49 ns
+after the leading phase. This took the CLK edge to current time from
+1.53 ns to 1.45 ns at tt. The comparator's own delay is the larger part by
+far, because its three stages saturate at the limit cycle's few millivolts
+and the transparent latch passes the decision only once the chain has
+swung back.
+
+2.3 Code trace at 5 mA
+----------------------
+
+The held-load bench runs the loop at 5 mA for 1.2 us from VOUT = 0.9 V with
+the sink ramped in over 200 ns, and ``make trace`` writes the code after
+each decision over the last 0.5 us. The traces below are schematic runs at
+tt and ff_cold. Before is the first cut at commit 1dd9d03, after is this
+cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 58
+
+   * - Run
+     - Ripple (mV)
+     - Codes
+     - Code after each decision
+   * - tt, before
+     - 20.9
+     - 6 (11 to 16)
+     - 14 15 14 13 12 13 14 15 14 13 12 13 14 13 14 13 14 13 12 13 14 15
+   * - ff_cold, before
+     - 17.5
+     - 4 (7 to 10)
+     - 8 9 8 9 8 7 8 9 10 9 8 7 8 9 10 9 8 7 8 9 8 9 8 9
+   * - tt, after
+     - TRACE_TT_RIPPLE
+     - TRACE_TT_CODES
+     - TRACE_TT
+   * - ff_cold, after
+     - TRACE_FF_RIPPLE
+     - TRACE_FF_CODES
+     - TRACE_FF
+
+The earlier CLKC narrowed the tt cycle to a triangle over four codes with a
+period of six decisions, but the loop holds two limit cycles at tt. Reached
+slowly it runs the four-code triangle. After the regulation bench's step
+from 1 to 5 mA it runs a triangle over eight codes (10 to 17, about
+117 ns) and 37 mV, which the derivative lead does not pull back within the
+bench. At ss_cold and ss_hot, where a unit is 200 uA, the loop holds three
+codes and about 2 mV.
+
+More lead did not help while the comparator's delay is near 6 ns. With C_D
+at 24 fF and 28 fF (tau_D 12.8 and 14.9 ns, the second at the 15 ns cap of
+design review R16) and C_A at 3 fF, the tt trace stayed the same four-code
+triangle to the last decision, and ff_cold rose from 13.5 to 18.3 to
+18.5 mV because the loop now and then fell into a two-code pattern and back
+(held-load bench, 1.2 us, schematic, scratch copies). The first cut's caps
+were kept.
+
+2.4 Strobed latch attempts
+--------------------------
+
+The architecture ends each compare window in a regenerative latch strobed
+at the phase edge, after stages that stay out of saturation. Four back ends
+were built and run on the comparator bench and a two-copy timing deck with
+the real phase generator. None is in the design, for the reasons below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Back end
+     - Result
+   * - Two stages of gain near 10, StrongARM latch weighing Y2 against X2,
+       NAND hold latch
+     - Decided at tt with CMP 0.46 ns after the strobe and 20.8 uA. At
+       ss_cold it did not decide, because the NMOS pair's gates sit at the
+       stage trip, about 0.55 V, where the pair is in weak inversion.
+   * - Two stages, cross-coupled inverter latch weighing Y2 against a copy
+       of Y2 held from the start of the compare phase
+     - Decided at tt, ff_cold and with ideal phases at ss_cold. With the
+       real phases at ss_cold the held copy could not follow Y2 through its
+       switch, and Y2, once driven to a rail by the latch, was not back
+       within one auto-zero phase, since the stages carry about 2 uA there.
+   * - Two stages, PMOS StrongARM weighing Y2 against the held copy
+     - The tail's edge kicked the held copy 0.1 to 0.15 V further than the
+       driven Y2, and the latch decided against a 1 mV input at tt.
+   * - Two stages and the first cut's clocked latch
+     - Decided at every corner, but held the same four-code triangle at tt
+       and 19.4 mV at ff_cold in the held-load bench.
+
+The common cause is headroom at ss_cold. There the inverter trip lies within
+a few tens of millivolts of both thresholds: a 1 um by 0.13 um device carries
+0.5 uA at VGS 0.5 V (NMOS) and 2.3 uA at VSG 0.58 V (PMOS), so VTn plus
+VTp is about 1.05 V against VIN of 1.08 V. A switch at a trip node has no
+overdrive, and a latch input biased at the trip is in weak inversion. A back
+end that works there needs inputs that are driven by the stages rather than
+settled through switches, with its kickback balanced, or a bias that is not
+an inverter's trip. The limit-cycle rows therefore stand open, with the
+attempts recorded here.
+
+3. Offset and matching
+======================
+
+3.1 Trim against the real phases
+--------------------------------
+
+The offset bench runs both copies in ping-pong with the phase generator,
+VFB through 22.5 kOhm and VREF through 10 kOhm with its decoupling, and
+finds each copy's trip by a successive-approximation search in 0.22 us.
+The X1 dummies were swept at tt with this bench (schematic, scratch copies).
+The systematic trip at VFB moved linearly, +2.35, +1.38, +0.54, -0.37 and
+-1.25 mV for 0.40, 0.46, 0.52, 0.58 and 0.64 um. At ss_cold it moved five
+times faster, from +2.73 mV at 0.46 um to -2.42 mV at 0.55 um, because the
+first stage's auto-zero there settles through a switch with little
+overdrive. At 0.51 um the worse copy lies at +0.67 mV at tt, +0.44 mV at
+ss_cold, +1.65 mV at ss_hot and +0.53 mV at ff_cold (offset bench, nominal).
+C23 was raised to 25 fF, which brought the resolve time at ss_cold to
+4.53 ns.
+
+3.2 Copies apart
+----------------
+
+The 30-sample run of the offset bench at tt (schematic, fixed seeds) gave
+offset_mv from 0.24 to 1.63 mV against the 3 mV row, and a difference
+between the copies from 0.05 to 1.25 mV with a sigma of 0.32 mV.
+
+The limit of the offset_pair row comes from the 5 mA loop at ss_hot, where
+a unit step is smallest, run on scratch copies of the top with copy B's
+reference moved by a fixed amount (held-load bench, 1.2 us, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Difference at VFB (mV)
+     - Codes
+     - Ripple (mV)
+   * - 0
+     - 3
+     - 2.04
+   * - 0.5
+     - 3
+     - 2.04
+   * - 0.75
+     - PAIR_075_CODES
+     - PAIR_075_RIPPLE
+   * - 1.0
+     - 4
+     - 7.32
+   * - 2.0
+     - 2
+     - 0.85
+
+At 2 mV the dead band between the copies holds the code on two values, so
+the count of codes is not monotonic in the difference. The row is set at
+PAIR_LIMIT mV, the largest difference tried that still holds three codes.
+Three of the 30 samples at tt exceed 1 mV, so the row stands open.
+
+3.3 Divider ratio
+-----------------
+
+A five-sample mismatch run of the divider bench gave a ratio sigma of
+0.15 % with 1 um segments, against the 0.1 % of the DC budget. The kit's
+width mismatch dominates, so the segments were widened at the same
+resistance: 2 um gave 0.057 % and 4 um 0.027 % (ten samples each, tt). The
+divider now has 3 um segments, with 0.037 % sigma and -0.048 to +0.051 % in
+ten samples at every corner. The wider segments' substrate capacitance
+needed the upper compensation cap raised from 255 to 384 fF. The divider
+then settles to 50 uV of a 10 mV step in 32 ns at tt and 37 ns at ss_cold.
+
+4. Crossed corners
+==================
+
+``make crossed`` runs each block's shortest bench once at six crossings of
+the operating ranges that the locked corners leave out: slow MOS cold with
+fast passives, the locked slow and fast corners with their passive corners
+reversed, and fast MOS hot at 1.08 V with fast and with slow passives. The
+table gives what missed or moved (schematic, ``signoff sim
+signoff/records/records.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Block
+     - Figure at the crossings
+     - Result
+   * - pda_comparator
+     - resolve_ns 5.91 ns at ss_cold with fast passives (4.53 ns at the
+       locked ss_cold)
+     - Missed against the 5 ns block budget, listed in the pending list.
+   * - pda_comparator
+     - az phase margin 77 to 99 deg, decisions correct at every crossing,
+       supply 52 uA at ff_cold with slow passives
+     - Met. The supply row holds at tt only.
+   * - phase_generator
+     - gap 0.37 to 0.83 ns, CLKC 0.40 to 0.61 ns after the leading phase
+     - Met. The supply reached 17.2 uA at ff_cold with slow passives, where
+       no row applies.
+   * - power_array
+     - unit 204 to 498 uA, array in the tone trough 5.69 mA at fast MOS hot
+       at 1.08 V with slow passives
+     - Met.
+   * - feedback_divider
+     - ratio error under 0.001 %, settling 18 to 26 ns (1 um segments)
+     - Met.
+   * - whole loop
+     - FUNCTION_CROSSED
+     - FUNCTION_CROSSED_RESULT
+
+5. Load sweep and mismatch
+==========================
+
+SWEEP_AND_MISMATCH
 
 3. Bench run times
 ==================

@@ -13,7 +13,9 @@ WISP-RAIL design review results
 Each finding below is a concrete failing case worked through the plan's own
 numbers, found by reading the plan against the specification before design
 work. R1 to R8 came before the first cut and their fixes are in the
-architecture. R9 to R11 came later and hold for the plan as built. The table
+architecture. R9 to R11 came later and hold for the plan as built. R12 to
+R16 came from a reading of the revised plan against the first cut's
+figures. The table
 gives the case, its severity, the fix, and the run that covers it. A run
 marked *not built* does not exist yet and stands in the pending list of the
 sign-off configuration.
@@ -122,6 +124,53 @@ sign-off configuration.
        CLKC, clkc to en is held to 1.5 ns, the CLKC pulse width is checked,
        and d_cosim runs with the routed slow delays.
      - controller_flow, not built.
+   * - R12
+     - At tt and 5 mA the array current moves about 1.3 ns after the edge,
+       and a chain that saturates at the limit cycle's few mV needs about
+       2.6 ns more after a sign change. A lag of 3.9 ns exceeds the 3.5 ns at
+       which a step model needs four codes at ff_cold whatever tau_D is.
+     - serious
+     - The lag is budgeted at 2 ns at tt and ff_cold and 2.5 ns at the slow
+       corners and measured. Each window is to end in a regenerative latch
+       strobed at the phase edge after stages that stay out of saturation,
+       with CLKC about 0.5 ns after the edge.
+     - lag (lag_ns, rows loop_lag and loop_lag_slow) at every corner, and
+       regulation (ripple_5m_mv, dither_codes_5m), built. The strobed latch
+       is not in the design yet (design notes, section 2).
+   * - R13
+     - Clock gates enabled only at the code's edge lock the code after one
+       split decision, and VOUT rises to about 1.0 V until reset.
+     - serious
+     - A group's gate is enabled wherever two neighbouring flip-flops differ,
+       from the one below the group to its top one.
+     - controller_bench with the split-decision and bubble cases, not built.
+   * - R14
+     - The limit on the difference between the copies was to be found at
+       ff_cold, where a step is 2.76 mV at VFB. At ss_hot a step is 0.82 mV
+       at VFB, so a pair 2 mV apart adds about two codes there.
+     - serious
+     - The limit is found at ss_hot, and the mismatch loop run covers
+       ss_hot.
+     - offset (offset_pair_mv, row offset_pair, 30 samples) and ``make
+       mismatch`` (5 mA loop, five seeds at tt, ss_hot and ff_cold), built.
+   * - R15
+     - The simulation budget of 150 CPU minutes did not add up once the
+       offset samples, the controller as cells, extraction and the flow came
+       on top of 9 us of loop at every corner.
+     - serious
+     - Per-bench windows of the architecture, one shared source include, and
+       a trip search in place of the offset ramps.
+     - The CPU seconds of every bench at every corner from the whole CI run
+       (design notes, section 3), built.
+   * - R16
+     - With tau_D of 20 ns and the load half-way between codes at ff_cold, the
+       derivative term shifts the mean by 6.6 mV, and with the divider at its
+       0.3 % row the band sums to 15.5 mV.
+     - moderate
+     - tau_D is capped at 15 ns, and the divider's 0.1 % design figure is
+       checked with mismatch beside the 0.3 % row.
+     - regulation (vout_mean_*) at every corner, and ``make mismatch``
+       (divider ratio, five seeds), built.
 
 2. Offset of the two copies
 ===========================

@@ -129,11 +129,13 @@ proc lag::simulate {name text folder} {
 }
 
 # A warning is passed over, since ngspice warns on every operating point that
-# needs source stepping. A library that did not load leaves the run going
-# without the controller, so it must stop the bench too.
+# needs source stepping, and so is a measure that found nothing, because the
+# comparator bench's searches expect some and guard their results. A library
+# that did not load leaves the run going without the controller, so it must
+# stop the bench too.
 proc lag::check_log {name log} {
     foreach line [split $log "\n"] {
-        if {[regexp -nocase {warning} $line]} {
+        if {[regexp -nocase {warning|error: measure } $line]} {
             continue
         }
         if {[regexp -nocase {error|cannot open|failed to load|timestep too small|aborted} $line]} {

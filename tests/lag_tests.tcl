@@ -72,5 +72,7 @@ fails lag.printed_garbled {not a number} {lag::printed "ramp_delay_ns = fast" ra
 
 set clean "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op finished successfully\n"
 record lag.log_warning [expr {[catch {lag::check_log path $clean}] == 0}] "a warning stopped the bench"
+set searched "Error: measure  crossing  when(WHEN) : out of interval\nramp_delay_ns = 1.2\n"
+record lag.log_measure [expr {[catch {lag::check_log comparator $searched}] == 0}] "a guarded measure stopped the bench"
 fails lag.log_library {Cannot open} {lag::check_log path "${clean}Cannot open shared library x.so"}
 fails lag.log_timestep {Timestep too small} {lag::check_log path "doAnalyses: TRAN:  Timestep too small"}
