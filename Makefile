@@ -62,11 +62,11 @@ spread:
 
 # 5 mA code trace at tt and ff_cold, in trace.txt of each run folder
 trace: cosim
-	$(SIGNOFF) sim $(RECORDS) loop_5m --corner tt,ff_cold -j 2 --out $(BUILD)/records/trace
+	$(SIGNOFF) sim $(RECORDS) loop_5m --corner tt,ff_cold --samples 0 -j 2 --out $(BUILD)/records/trace
 
 # load from 0.2 to 5 mA at ff_cold, worst ripple and codes
 sweep: cosim
-	$(SIGNOFF) sim $(RECORDS) loop_5m --corner ff_cold --at iload=$(SWEEP) -j $(JOBS) --out $(BUILD)/records/sweep
+	$(SIGNOFF) sim $(RECORDS) loop_5m --corner ff_cold --at iload=$(SWEEP) --samples 0 -j $(JOBS) --out $(BUILD)/records/sweep
 
 # 5 mA loop and divider ratio with mismatch, five fixed seeds
 mismatch: cosim
