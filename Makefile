@@ -8,10 +8,14 @@ COSIM   := $(BUILD)/cosim/wisp_ctrl_cosim.so
 RTL     := rtl/wisp_ctrl.sv rtl/wisp_ctrl_cosim.sv
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT  := $(BUILD)/layout/pda_comparator.gds
+PICTURE := doc/pda_comparator_layout.png
 
-.PHONY: all cosim lint test loop spread signoff clean
+.PHONY: all cosim lint layout png test loop spread signoff clean
 
-all: lint cosim
+all: lint cosim layout
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -34,6 +38,19 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/cosim && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $(BUILD)/cosim/.so || (cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1)
 	mv $(BUILD)/cosim/.so $@
+
+# ------------------------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------------------------
+
+# The script takes two seconds, so it runs on every call and a patched copy
+# never keeps a stale GDS.
+layout:
+	@mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/pda_comparator.py -rd output=$(LAYOUT)
+
+png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/pda_comparator_png.py -rd gds=$(LAYOUT) -rd png=$(PICTURE)
 
 # ------------------------------------------------------------------------------
 # Tests and runs

@@ -8,7 +8,12 @@
 * Proportional branch
 * ------------------------------------------------------------------------------
 
-xcp   X1 P cap_cmim w=4.45u l=4.45u                                                              ; C_P 30 fF, with C_A within the 37 fF sampling budget
+* C_P 30 fF as five matched units, with C_A within the 37 fF sampling budget
+xcp1  X1 P cap_cmim w=2u l=2u
+xcp2  X1 P cap_cmim w=2u l=2u
+xcp3  X1 P cap_cmim w=2u l=2u
+xcp4  X1 P cap_cmim w=2u l=2u
+xcp5  X1 P cap_cmim w=2u l=2u
 
 * bottom-plate switches
 xspr  P   AZ   VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; settles in 8 ns behind the VREF decoupling
@@ -53,7 +58,10 @@ xdgb  F   CP   F    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps
 * Derivative branch
 * ------------------------------------------------------------------------------
 
-xcd   X1  VOUT cap_cmim w=3.45u l=3.45u                                                          ; C_D 18 fF, tau_D 9.6 ns
+* C_D 18 fF as three matched units, tau_D 9.6 ns
+xcd1  X1 VOUT cap_cmim w=2u l=2u
+xcd2  X1 VOUT cap_cmim w=2u l=2u
+xcd3  X1 VOUT cap_cmim w=2u l=2u
 
 * ------------------------------------------------------------------------------
 * Stage 1
@@ -126,18 +134,4 @@ xpk2  PK  LATB VIN  VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 xno   CMP LAT  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; one sg13g2_buf_1 input
 xpo   CMP LAT  VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-xw1   X1  VSS cparasitic c=2f                                                                    ; wire-load estimate
-xw2   Y1  VSS cparasitic c=2f                                                                    ; wire-load estimate
-xw3   X2  VSS cparasitic c=1f                                                                    ; wire-load estimate
-xw4   Y2  VSS cparasitic c=2f                                                                    ; wire-load estimate
-xw5   X3  VSS cparasitic c=1f                                                                    ; wire-load estimate
-xw6   Y3  VSS cparasitic c=2f                                                                    ; wire-load estimate
-xw7   P   VSS cparasitic c=2f                                                                    ; wire-load estimate
-xw8   A   VSS cparasitic c=2f                                                                    ; wire-load estimate
-xw9   LAT VSS cparasitic c=1f                                                                    ; wire-load estimate
-xw10  CMP VSS cparasitic c=2f                                                                    ; wire-load estimate
 .ends pda_comparator
