@@ -108,6 +108,9 @@ FIXED_NETS  = ["X3", "X2", "X1", "VIN"]
 # Phases take the lowest packed lanes and the sampled or filtered nodes the
 # highest, so that a gate column on a phase runs beside one of those nodes for
 # a short length only. A phase never runs in a lane next to such a node.
+# P is the most sensitive of them. AZ releases the bottom plates at the same
+# edge that samples X2 and X3, so any difference between the AZ and AZB
+# coupling onto P is held as offset, about 85 mV per fF at tt.
 PHASES = ["AZ", "AZB", "AZE", "AZEB", "CP", "CPB"]
 QUIET  = ["P", "A", "F", "VFB", "VREF", "VOUT", "Y1", "Y2", "Y3"]
 
