@@ -2,20 +2,24 @@
 # Makefile : WISP-RAIL build, tests and sign-off
 # ==============================================================================
 
-CONFIG  := signoff/wisp_rail.toml
-RECORDS := signoff/records/records.toml
-JOBS    ?= 4
-CROSSED := ss_cold_fast_passives,ss_cold_passives_reversed,ss_hot_passives_reversed,ff_cold_passives_reversed,ff_hot_low_supply,ff_hot_low_supply_passives_reversed
-SWEEP   := 0.2m,0.5m,0.8m,1.1m,1.4m,1.7m,2.0m,2.3m,2.6m,2.9m,3.2m,3.5m,3.8m,4.1m,4.4m,4.7m,5.0m
-BUILD   := build
-COSIM   := $(BUILD)/cosim/wisp_ctrl_cosim.so
-RTL     := rtl/wisp_ctrl.sv rtl/wisp_ctrl_cosim.sv
-SIGNOFF ?= signoff
-TCLSH   ?= tclsh
+CONFIG       := signoff/wisp_rail.toml
+RECORDS      := signoff/records/records.toml
+JOBS         ?= 4
+CROSSED      := ss_cold_fast_passives,ss_cold_passives_reversed,ss_hot_passives_reversed,ff_cold_passives_reversed,ff_hot_low_supply,ff_hot_low_supply_passives_reversed
+SWEEP        := 0.2m,0.5m,0.8m,1.1m,1.4m,1.7m,2.0m,2.3m,2.6m,2.9m,3.2m,3.5m,3.8m,4.1m,4.4m,4.7m,5.0m
+BUILD        := build
+COSIM        := $(BUILD)/cosim/wisp_ctrl_cosim.so
+RTL          := rtl/wisp_ctrl.sv rtl/wisp_ctrl_cosim.sv
+SIGNOFF      ?= signoff
+TCLSH        ?= tclsh
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT       := $(BUILD)/layout/pda_comparator.gds
+PICTURE      := doc/pda_comparator_layout.png
 
-.PHONY: all cosim lint test loop spread trace sweep mismatch crossed signoff clean
+.PHONY: all cosim lint layout png test loop spread trace sweep mismatch crossed signoff clean
 
-all: lint cosim
+all: lint cosim layout
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -38,6 +42,19 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/cosim && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $(BUILD)/cosim/.so || (cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1)
 	mv $(BUILD)/cosim/.so $@
+
+# ------------------------------------------------------------------------------
+# Comparator layout
+# ------------------------------------------------------------------------------
+
+# The script takes two seconds, so it runs on every call and a patched copy
+# never keeps a stale GDS.
+layout:
+	@mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/pda_comparator.py -rd output=$(LAYOUT)
+
+png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/pda_comparator_png.py -rd gds=$(LAYOUT) -rd png=$(PICTURE)
 
 # ------------------------------------------------------------------------------
 # Tests and runs
