@@ -100,7 +100,7 @@ xd2p  Y2  AZ   Y2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * Stage 3
 * ------------------------------------------------------------------------------
 
-xc23  X3  Y2 cap_cmim w=3.95u l=3.95u                                                            ; 25 fF, passes more of Y2 to X3 for the resolve time at ss_cold
+xc23  X3  Y2 cap_cmim w=4.4u l=4.4u                                                              ; 30 fF, passes more of Y2 to X3 for the resolve time at ss_cold
 xn3   Y3  X3   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; as stage 2
 xp3   Y3  X3   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xs3   X3  AZ   Y3   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; as xs2

@@ -333,63 +333,16 @@ signoff/records/records.toml``).
 
 SWEEP_AND_MISMATCH
 
-3. Bench run times
+6. Simulation time
 ==================
 
-The table gives the time of each bench's ngspice run at tt in the whole
-``signoff run`` of the first cut. Each run is single-threaded, and the machine
-ran eight to twelve of them on its 8 cores, so the time is an upper bound on
-the run's CPU time.
+CPU_TABLE
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Simulated time
-     - Seconds at tt
-   * - regulation
-     - 6 us
-     - 1439
-   * - supply_tone
-     - 4 us
-     - 1018
-   * - load_step
-     - 3.95 us
-     - 986
-   * - function
-     - 2 us
-     - 515
-   * - quiescent
-     - 2 us
-     - 446
-   * - offset, one sample
-     - 1.8 us
-     - 247
-   * - phase_generator
-     - 
-     - 94
-   * - comparator
-     - 
-     - 39
-   * - power_array
-     - 
-     - 5
-   * - feedback_divider, az_loop
-     - 
-     - 2 or less
-
-The loop runs at about 240 CPU seconds per simulated microsecond, seven times
-the 35 s of the inverter chain that the plan took as its measure, because
-each clock cycle holds some 200 time points across 300 PSP devices and the
-XSPICE bridges. The whole sign-off therefore needs about 410 CPU minutes
-(about 66 a corner for the loop benches and 124 for the 30 offset samples)
-against the plan's 100, which is under an hour on 8 cores.
-
-4. Design failures
+7. Design failures
 ==================
 
-Each failure met while building the first cut is listed with its cause and
-its fix.
+Each failure met while building the first cut and this one is listed with
+its cause and its fix.
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +451,96 @@ its fix.
    * - pda_comparator
      - The Miller capacitance of stage 1 (about 25 fF) cut the X1 signal to
        0.36 of VFB, and 1 mV took more than 5 ns at ss_cold.
-     - Stage 1 at L 0.4 um. The committed cut still takes 5.44 ns at ss_cold
-       and stands in the pending list. A later trim with a 25 fF C23 gave
-       4.46 ns on ideal phases, but is not committed because one offset
-       sample then stopped on a too-small time step.
+     - Stage 1 at L 0.4 um, and C23 raised to 25 fF, which gives 4.53 ns at
+       ss_cold (comparator bench, schematic).
+   * - phase_generator
+     - The leading phase fell 0.58 ns after CLK, because the gap line sat in
+       the forward path of both edges, so CLKC could not come near 0.5 ns.
+     - The line sits in the cross-coupled feedback, and the clock turns each
+       phase off straight through its NOR.
+   * - phase_generator
+     - The phase drivers take 150 to 190 ps into both comparators, and
+       doubling them gained only 10 to 25 ps while the current rose to
+       15.3 uA.
+     - The inverter and pass gate after each NOR were removed, with minimum
+       drivers kept.
+   * - phase_generator
+     - With the line out of the forward path the early NOR led by one gate
+       only.
+     - The early gates take the CLK pin and PHI1 or PHI2B straight from the
+       pins.
+   * - phase_generator
+     - A CLKC delay made of rppd line alone came 0.51 ns after the leading
+       phase at ss_hot against 0.55 ns, because the phase spreads with gate
+       delay and the line hardly does.
+     - Part of the CLKC delay is gate delay, on clkt, so it slows with the
+       phases.
+   * - feedback_divider
+     - 1 um segments gave a ratio sigma of 0.15 % in a five-sample mismatch
+       run, against 0.1 % in the DC budget.
+     - 3 um segments of the same resistance and a 384 fF upper cap for their
+       substrate capacitance.
+   * - feedback_divider bench
+     - The settling measure waited for a fixed level, which mismatch moves,
+       and its first crossing missed the dip that the wide segments give.
+     - The level is read at the end of the run, and the last crossing of
+       either band edge counts.
+   * - offset bench
+     - With one copy always in its compare phase, the operating point failed
+       for a mismatch sample, and copy B's first auto-zero kicked VREF by 3
+       to 8 mV, which the 10 kOhm source holds for 0.2 us.
+     - VIN ramps up from 0 V, and a bench-side bypass holds VREF until just
+       before B's first decision.
+   * - offset bench
+     - ngspice substituted a sum inside braces in a B-source expression
+       wrongly and shifted the search by two steps.
+     - The sum is its own parameter.
+   * - regulation bench
+     - After reset the counter climbs to code 16 and VOUT peaks near 1.125 V
+       at tt, and the 0.2 mA sink takes 1.1 us to pull it back, so a 3 us
+       window read 1.013 V at 0.2 mA.
+     - The 0.2 mA window opens at 1.5 us and the bench runs 3.65 us.
+   * - lag bench
+     - An included top leaves ``$ROOT`` in the d_cosim path unexpanded, and
+       ngspice ran on without the controller after 'Cannot open shared
+       library'.
+     - The top is written into the run deck in place, and the bench stops on
+       a library that did not load.
+   * - lag bench
+     - ngspice logs a guarded measure that found nothing as an error, which
+       stopped the bench at ss_cold.
+     - Measure lines are passed over, since the comparator bench guards them.
+   * - pda_comparator
+     - Four strobed-latch back ends failed at ss_cold or on kickback.
+     - None is in the design (section 2.4).
+   * - pda_comparator
+     - The X1 dummy trim moved the systematic trip five times faster at
+       ss_cold than at tt.
+     - 0.51 um, which leaves 0.44 to 1.65 mV over the corners (section 3.1).
+   * - pda_comparator layout
+     - The PCell draws 0.25 um fingers with the gate elsewhere, and the gate
+       strap missed the dummies' gates.
+     - The script reads gate, diffusion and active positions from each PCell.
+   * - pda_comparator layout
+     - pSD notches between PMOS of unequal width, small via pads (M1.d, M3.d,
+       Pin.f) and a TopMetal1 landing too near a MIM (MIM.e, TM1.b).
+     - One pSD over each run of PMOS, larger pads and lanes, landings moved.
+   * - pda_comparator layout
+     - Stripes of 15 um extracted as a 160.6 um resistor, since Magic counts
+       the bends.
+     - Stripes of 13.94 um, which extract as 150.0 um.
+   * - pda_comparator layout
+     - Long parallel lanes coupled X2 to Y2 by 15 fF and X1 to Y1 by 8 fF, and
+       the extracted comparator stuck at one decision.
+     - Packed lanes, capacitor bays beside their stages, ground shields on X1
+       and X2.
+   * - pda_comparator layout
+     - P couples 2.34 fF to AZB and 1.82 fF to AZ, and the AZ edge releases
+       the bottom plates as it samples X2 and X3, so the extracted trip lies
+       near -10 mV at tt. Scaling P to AZB by 0.95 alone moved it by 4 mV.
+     - Open. The extracted netlist stays out of the loop benches (pending).
+   * - records
+     - The held-load bench's only rows took mismatch samples, so the sweep ran
+       five samples at every load.
+     - Nominal rows beside them, and the sweep and trace run with
+       ``--samples 0``.

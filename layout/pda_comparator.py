@@ -92,7 +92,7 @@ CAP_GROUPS = [
     ("xcd", "X1", "VOUT", 3),
 ]
 C12 = ("xc12", "X2", "Y1", 3.2)
-C23 = ("xc23", "X3", "Y2", 3.95)
+C23 = ("xc23", "X3", "Y2", 4.4)
 CF  = ("xcf",  "F",  "VSS", 12.0)
 
 # Averaging resistor in ten stripes. Magic counts each bend as length, so
