@@ -17,37 +17,13 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
 
 ## 1 Results
 
-The table gives each row of the sign-off configuration: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. Every figure comes from the schematic, since no block is drawn yet, and from the whole `signoff run signoff/wisp_rail.toml` of the first cut at commit e811e1a (figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason.
+The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit CI_COMMIT (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason.
 
-| Row | Limit | Typical (tt) | Worst, where | Status |
-|---|---|---|---|---|
-| vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9018 V | 0.9029 V, ss_cold | met |
-| vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.9009 V | 0.8986 V, ff_cold | met |
-| vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.9004 V | 0.9023 V, ss_cold | met |
-| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 21.8 mV | 21.8 mV, tt | pending |
-| dither_5m, codes visited at 5 mA | 3 at most | 6 | 6, tt | pending |
-| startup, reset release to settled at 0.2 mA | 5 us at most | 1.26 us | 1.28 us, ff_cold | met |
-| droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 34.7 mV | 55.8 mV, ss_hot | met |
-| recovery, back within 15 mV | 0.5 us at most | 0.507 us | 0.507 us, tt | pending |
-| supply_tone, 1 MHz on VOUT for 20 mV on VIN at 5 mA | 6 mV at most | 1.57 mV | 4.55 mV, ss_cold | met |
-| offset, after auto-zero, 30 mismatch samples | 3 mV at most | 1.7 mV worst sample | 1.7 mV, tt | met |
-| az_stability, phase margin of each auto-zero loop | 60 deg at least | 91.9 deg | 76.9 deg, ss_cold | met |
-| function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.9005 V | 0.9005 V, tt | met |
-| function, the same at every corner | 0.885 to 0.915 V | 0.9005 V | 0.8994 V, ff_cold | met |
-| quiescent, VIN current at no load | 120 uA at most | 79.1 uA (analog blocks only) | 79.1 uA, tt | met |
-| model_droop, model against transistors | 15 % at most | not built | | pending |
-| efficiency (stretch), model at 5 mA | 97 % at least | not built | | printed only |
-| controller_bench, controller_reset | 0 at most | not built | | pending |
-| controller_setup, controller_hold, controller_route | slack 0 at least, 0 violations | not built | | pending |
-| phase_gap, non-overlap gap (block budget) | 0.3 to 1 ns | 0.590 ns | 0.384 ns ff_cold, 0.966 ns ss_cold | met |
-| phase_supply, phase generator current (block budget) | 15 uA at most | 15.6 uA | 15.6 uA, tt | pending |
-| comparator_supply, one copy (block budget) | 30 uA at most | 26.9 uA | 26.9 uA, tt | met |
-| comparator_resolve, 1 mV either way (block budget) | 5 ns at most | 2.62 ns | 5.44 ns, ss_cold | pending |
-| unit_current, one array unit (block budget) | 610 uA at most | 375 uA | 596 uA, ff_cold | met |
-| array_trough, whole array at VIN 21 mV low (block budget) | 5.4 mA at least | 10.96 mA | 5.48 mA, ss_hot | met |
-| divider_ratio, error against 0.5 (block budget) | within 0.3 % | -0.0001 % | -0.0001 %, all | met |
+| Row | Limit | Typical (tt) | Worst, where | View | Status |
+|---|---|---|---|---|---|
+RESULTS_ROWS
 
-The quiescent figure leaves out the controller, which is not simulated as transistors. The kit's typical Liberty puts its 32 flip-flops near 100 uA at 120 MHz CLKC, so the controller must gate its clock before the row can be taken as met for the whole IP (design review R10).
+The quiescent figure leaves out the controller, which is not simulated as transistors yet. The kit's typical Liberty puts 32 ungated flip-flops near 100 uA at 120 MHz CLKC, so the controller must gate its clock before the row can be taken as met for the whole IP (design review R10).
 
 ## 2 Pins
 
@@ -64,26 +40,34 @@ The IP has these pins.
 
 ## 3 Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys with read_slang, tclsh, make and g++, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys with read_slang, KLayout, tclsh, make and g++, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Lints and synthesises the controller, and builds its co-simulation library with `ngspice vlnggen` |
+| `make` | Lints and synthesises the controller, builds its co-simulation library with `ngspice vlnggen`, and draws the comparator into `build/layout/` |
 | `make test` | Runs the project's own tests and prints `N passed, N failed` |
 | `make loop` | Runs the whole loop at the typical corner for 2 us at 1 mA and prints the mean VOUT and code |
 | `make spread` | Runs the power array alone at ss_hot, ss_cold and ff_cold and prints the unit currents |
+| `make png` | Redraws `doc/pda_comparator_layout.png` from the comparator's layout |
+| `make trace` | Runs the loop at 5 mA at tt and ff_cold and writes the code after each decision to `trace.txt` |
+| `make sweep` | Sweeps the held load from 0.2 to 5 mA at ff_cold and records ripple and codes at each load |
+| `make mismatch` | Runs the 5 mA loop and the divider with mismatch, five fixed seeds at tt, ss_hot and ff_cold |
+| `make crossed` | Runs each block's shortest bench at six crossed corners of the operating ranges |
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/` |
 
-CI runs `.ci/run`, which installs its packages, builds everything, runs `make test`, runs `signoff run` on every configuration, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
+The recorded runs use `signoff/records/records.toml`, which is not a sign-off configuration and adds the crossed corners and the held-load bench. Their results are in the design notes.
+
+CI runs `.ci/run`, which installs its packages, builds everything, runs `make test`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR.
 
 ## 4 Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit per block, and the top `wisp_rail.spice` with the controller's d_cosim instance |
+| `layout/` | The comparator's KLayout script, which places the kit's PCells and draws its own wires, and the script of its picture |
 | `rtl/` | The controller and its co-simulation wrapper |
 | `benches/` | ngspice decks, one per bench of the sign-off configuration |
-| `scripts/` | Tcl measurements that turn a deck's waveform table into figures |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `scripts/` | Tcl measurements that turn a deck's waveform table into figures, and the loop lag bench |
+| `signoff/` | The sign-off configurations of the regulator and the drawn comparator, the locked limits, the pending list, and the recorded runs' configuration |
 | `tests/` | Known-answer tests of the measurements, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | Design notes with the failures met, and the design review table |
+| `doc/` | Design notes with the failures met, the design review table, and the comparator's layout picture |
