@@ -86,9 +86,8 @@ path deck holds VOUT 6 mV low and then 6 mV high, so the code steps at every
 decision, and takes the worst CLK edge to midpoint of the current step. The
 sum is held to 2 ns at tt and ff_cold and 2.5 ns at the slow corners.
 
-The table gives the lag of this cut (lag bench, schematic, runs of
-``signoff sim signoff/wisp_rail.toml lag --corner C`` at commit f4f03b0 with
-the check fix that followed it).
+The table gives the lag of this cut (lag bench, schematic, clean-clone CI
+run of commit 66eb61d).
 
 .. list-table::
    :header-rows: 1
@@ -99,24 +98,24 @@ the check fix that followed it).
      - Lag (ns)
      - Budget (ns)
    * - tt
-     - 5.86
+     - 5.66
      - 1.45
-     - 7.31
+     - 7.11
      - 2.0
    * - ff_cold
-     - 4.77
+     - 4.52
      - 1.06
-     - 5.83
+     - 5.58
      - 2.0
    * - ss_cold
-     - 5.76
+     - 4.77
      - 1.98
-     - 7.74
+     - 6.75
      - 2.5
    * - ss_hot
-     - 5.91
-     - 1.91
-     - 7.82
+     - 5.30
+     - 1.87
+     - 7.17
      - 2.5
 
 The phase generator now turns each phase off straight through its NOR and
@@ -176,7 +175,8 @@ at 24 fF and 28 fF (tau_D 12.8 and 14.9 ns, the second at the 15 ns cap of
 design review R16) and C_A at 3 fF, the tt trace stayed the same four-code
 triangle to the last decision, and ff_cold rose from 13.5 to 18.3 to
 18.5 mV because the loop now and then fell into a two-code pattern and back
-(held-load bench, 1.2 us, schematic, scratch copies). The first cut's caps
+(held-load bench, 1.2 us, schematic, scratch copies of commit e62b652 with
+the first cut's comparator). The first cut's caps
 were kept.
 
 2.4 Strobed latch attempts
@@ -185,7 +185,8 @@ were kept.
 The architecture ends each compare window in a regenerative latch strobed
 at the phase edge, after stages that stay out of saturation. Four back ends
 were built and run on the comparator bench and a two-copy timing deck with
-the real phase generator. None is in the design, for the reasons below.
+the real phase generator (schematic, working copies between commits 31de080
+and e62b652, not committed). None is in the design, for the reasons below.
 
 .. list-table::
    :header-rows: 1
@@ -230,26 +231,30 @@ attempts recorded here.
 The offset bench runs both copies in ping-pong with the phase generator,
 VFB through 22.5 kOhm and VREF through 10 kOhm with its decoupling, and
 finds each copy's trip by a successive-approximation search in 0.22 us.
-The X1 dummies were swept at tt with this bench (schematic, scratch copies).
+The X1 dummies were swept at tt with this bench (schematic, scratch copies of
+commit f4f03b0 with only the dummy width changed).
 The systematic trip at VFB moved linearly, +2.35, +1.38, +0.54, -0.37 and
 -1.25 mV for 0.40, 0.46, 0.52, 0.58 and 0.64 um. At ss_cold it moved five
 times faster, from +2.73 mV at 0.46 um to -2.42 mV at 0.55 um, because the
 first stage's auto-zero there settles through a switch with little
 overdrive. At 0.51 um the worse copy lies at +0.67 mV at tt, +0.44 mV at
-ss_cold, +1.65 mV at ss_hot and +0.53 mV at ff_cold (offset bench, nominal).
+ss_cold, +1.65 mV at ss_hot and +0.53 mV at ff_cold (offset bench, nominal,
+schematic with the wire-load estimates, commit f4f03b0).
 C23 was raised to 25 fF, which brought the resolve time at ss_cold to
 4.53 ns.
 
 3.2 Copies apart
 ----------------
 
-The 30-sample run of the offset bench at tt (schematic, fixed seeds) gave
-offset_mv from 0.24 to 1.63 mV against the 3 mV row, and a difference
-between the copies from 0.05 to 1.25 mV with a sigma of 0.32 mV.
+The 30-sample run of the offset bench at tt (schematic, fixed seeds, clean-
+clone CI run of commit 66eb61d) gave offset_mv from 0.24 to 1.53 mV against
+the 3 mV row, and a difference between the copies from 0.01 to 1.49 mV with
+a sigma of 0.43 mV.
 
 The limit of the offset_pair row comes from the 5 mA loop at ss_hot, where
 a unit step is smallest, run on scratch copies of the top with copy B's
-reference moved by a fixed amount (held-load bench, 1.2 us, schematic).
+reference moved by a fixed amount (held-load bench, 1.2 us, schematic,
+scratch copies of commit f4f03b0).
 
 .. list-table::
    :header-rows: 1
@@ -275,10 +280,8 @@ reference moved by a fixed amount (held-load bench, 1.2 us, schematic).
 
 At 2 mV the dead band between the copies holds the code on two values, so
 the count of codes is not monotonic in the difference. The row is set at
-0.5 mV, the largest difference tried that still holds three codes. The
-final 30-sample run (offset bench, tt, schematic, commit c6a6fb4) gave
-differences up to 1.46 mV with a sigma of 0.43 mV, 14 samples over 0.5 mV,
-so the row stands open.
+0.5 mV, the largest difference tried that still holds three codes. Sixteen
+of the 30 samples of the CI run exceed it, so the row stands open.
 
 3.3 Divider ratio
 -----------------
@@ -288,7 +291,7 @@ A five-sample mismatch run of the divider bench gave a ratio sigma of
 width mismatch dominates, so the segments were widened at the same
 resistance: 2 um gave 0.057 % and 4 um 0.027 % (ten samples each, tt). The
 divider now has 3 um segments, with 0.037 % sigma and -0.048 to +0.051 % in
-ten samples at every corner. The wider segments' substrate capacitance
+ten samples at every corner (divider bench, schematic, commit a2e51e1). The wider segments' substrate capacitance
 needed the upper compensation cap raised from 255 to 384 fF. The divider
 then settles to 50 uV of a 10 mV step in 32 ns at tt and 37 ns at ss_cold.
 
@@ -460,7 +463,107 @@ within its 0.1 % design figure in every sample.
 6. Simulation time
 ==================
 
-CPU_TABLE
+The table gives the seconds that each bench's runs took in the clean-clone
+CI run of commit 66eb61d on this 8-core machine, read from the times of each
+run's files. The runs shared the cores, mostly one each, so a figure is an
+upper bound on that run's CPU time. The whole .ci/run took 7,738 s of user
+time and 34 s of system time, 129.5 CPU minutes against the budget of about
+150, and 20 minutes 14 seconds on 8 cores. It includes the build, the layout,
+both configurations with their DRC, LVS and extraction, and both planted
+faults. On a 2-core machine it would take about 65 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss_cold (s)
+     - ss_hot (s)
+     - ff_cold (s)
+     - All corners (s)
+   * - regulation
+     - 472
+     - 460
+     - 406
+     - 510
+     - 1848
+   * - load_step
+     - 326
+     - 311
+     - 283
+     - 354
+     - 1275
+   * - supply_tone
+     - 302
+     - 305
+     - 284
+     - 299
+     - 1191
+   * - lag
+     - 231
+     - 236
+     - 212
+     - 237
+     - 916
+   * - function
+     - 61
+     - 62
+     - 64
+     - 72
+     - 260
+   * - comparator
+     - 206
+     - 218
+     - 210
+     - 209
+     - 843
+   * - phase_generator
+     - 35
+     - 35
+     - 40
+     - 41
+     - 150
+   * - power_array
+     - 2
+     - 2
+     - 2
+     - 2
+     - 8
+   * - feedback_divider
+     - 1
+     - 1
+     - 1
+     - 1
+     - 3
+   * - az_loop
+     - 0
+     - 0
+     - 0
+     - 1
+     - 2
+   * - quiescent
+     - 122
+     - 
+     - 
+     - 
+     - 122
+   * - offset, 30 samples
+     - 777 (36 a sample at most)
+     - 
+     - 
+     - 
+     - 777
+   * - comparator, extracted (pda_comparator)
+     - 163
+     - 156
+     - 158
+     - 164
+     - 640
+
+The runs add up to about 8036 s. The loop runs at about 130 s per simulated
+microsecond at tt. The comparator bench is the largest block run, because its
+trip and ramp searches take about 35 short transients at every corner.
+
 
 7. Design failures
 ==================
@@ -663,6 +766,15 @@ its cause and its fix.
        the bottom plates as it samples X2 and X3, so the extracted trip lies
        near -10 mV at tt. Scaling P to AZB by 0.95 alone moved it by 4 mV.
      - Open. The extracted netlist stays out of the loop benches (pending).
+   * - pda_comparator layout
+     - Grounded shields beside every clock column and around the P, A, F and
+       VFB lanes cut each clock coupling about tenfold (P to AZ and AZB 0.156
+       and 0.175 fF), but added 20 to 26 fF to ground on those nodes and
+       about 35 fF on CP and CPB. The extracted comparator still failed a
+       1 mV decision at tt and resolved in 5.91 ns (working copy, not
+       committed).
+     - Open. Shields only where a clock runs beside a sampled node, and
+       further off, are the next try.
    * - records
      - The held-load bench's only rows took mismatch samples, so the sweep ran
        five samples at every load.

@@ -36,8 +36,9 @@ sign-off configuration.
      - serious
      - Two comparators in ping-pong halve the step per decision, and ballasted
        units hold the ff_cold unit at 0.61 mA or less, so the bound is 14.1 mV.
-     - regulation (ripple_5m_mv, dither_codes_5m) at ff_cold, built. The
-       load sweep at ff_cold is not built.
+     - regulation (ripple_5m_mv, dither_codes_5m) at ff_cold, and ``make
+       sweep`` from 0.2 to 5 mA at ff_cold, built. The sweep's worst ripple
+       is 27.9 mV at 3.5 mA (design notes, section 5).
    * - R2
      - The derivative term shifts the decision level by tau_D times the slope
        of VOUT. With tau_D of 40 ns, ff_cold and 0.2 mA, the mean rises by
@@ -101,8 +102,8 @@ sign-off configuration.
      - The offset difference between the copies is to be held to about 1 mV
        at VFB and measured in the mismatch run, and the ripple and dither run
        repeated at every corner with the copies that far apart.
-     - offset_pair, not built. The single-copy offset run gives the spread
-       from which the pair's difference follows (section 2).
+     - offset (offset_pair_mv, row offset_pair, both copies in ping-pong,
+       30 samples) and ``make mismatch``, built.
    * - R10
      - The controller runs on VIN, but the quiescent row sees only the analog
        blocks. The kit's typical Liberty gives sg13g2_dfrbpq_1 about 0.03 pJ
@@ -187,3 +188,11 @@ about 0.82 mV at VFB, so about one pair in five lies more than 1 mV apart.
 Case R9 therefore holds for the first cut, and the pair's difference needs
 its own row and a ripple run with the copies apart before the ripple and
 dither rows can be taken as met over mismatch.
+
+The offset bench of this cut runs both copies in ping-pong with the phase
+generator and finds each copy's trip by a successive-approximation search.
+Its 30 samples at tt (schematic, clean-clone CI run of commit 66eb61d) give a
+difference between the copies with a sigma of 0.43 mV, and the 5 mA loop at
+ss_hot held three codes with the copies 0.5 mV apart but not 0.75 mV apart.
+Case R9 and its stricter form R14 therefore still hold, and the offset_pair
+row stands open.
