@@ -87,7 +87,7 @@ decision, and takes the worst CLK edge to midpoint of the current step. The
 sum is held to 2 ns at tt and ff_cold and 2.5 ns at the slow corners.
 
 The table gives the lag of this cut (lag bench, schematic, clean-clone CI
-run of commit 66eb61d).
+run of commit 4b1b1fc).
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,7 @@ C23 was raised to 25 fF, which brought the resolve time at ss_cold to
 ----------------
 
 The 30-sample run of the offset bench at tt (schematic, fixed seeds, clean-
-clone CI run of commit 66eb61d) gave offset_mv from 0.24 to 1.53 mV against
+clone CI run of commit 4b1b1fc) gave offset_mv from 0.24 to 1.53 mV against
 the 3 mV row, and a difference between the copies from 0.01 to 1.49 mV with
 a sigma of 0.43 mV.
 
@@ -464,13 +464,13 @@ within its 0.1 % design figure in every sample.
 ==================
 
 The table gives the seconds that each bench's runs took in the clean-clone
-CI run of commit 66eb61d on this 8-core machine, read from the times of each
+CI run of commit 4b1b1fc on this 8-core machine, read from the times of each
 run's files. The runs shared the cores, mostly one each, so a figure is an
-upper bound on that run's CPU time. The whole .ci/run took 7,738 s of user
-time and 34 s of system time, 129.5 CPU minutes against the budget of about
-150, and 20 minutes 14 seconds on 8 cores. It includes the build, the layout,
-both configurations with their DRC, LVS and extraction, and both planted
-faults. On a 2-core machine it would take about 65 minutes.
+upper bound on that run's CPU time. The whole .ci/run took 7,832 s of user
+time and 32 s of system time, 131 CPU minutes against the budget of about
+150, and 19 minutes 43 seconds on 8 cores. It includes the build, the layout,
+the tests, both configurations with their DRC, LVS and extraction, and both
+planted faults. On a 2-core machine it would take about 66 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -482,53 +482,53 @@ faults. On a 2-core machine it would take about 65 minutes.
      - ff_cold (s)
      - All corners (s)
    * - regulation
-     - 472
-     - 460
+     - 437
+     - 435
      - 406
-     - 510
-     - 1848
+     - 451
+     - 1729
    * - load_step
-     - 326
-     - 311
-     - 283
-     - 354
-     - 1275
-   * - supply_tone
-     - 302
-     - 305
-     - 284
+     - 316
      - 299
-     - 1191
+     - 285
+     - 343
+     - 1242
+   * - supply_tone
+     - 281
+     - 288
+     - 270
+     - 332
+     - 1171
    * - lag
-     - 231
-     - 236
-     - 212
-     - 237
-     - 916
+     - 188
+     - 195
+     - 192
+     - 190
+     - 764
    * - function
-     - 61
-     - 62
-     - 64
-     - 72
-     - 260
+     - 85
+     - 84
+     - 80
+     - 94
+     - 343
    * - comparator
-     - 206
-     - 218
-     - 210
-     - 209
-     - 843
+     - 178
+     - 174
+     - 177
+     - 179
+     - 708
    * - phase_generator
-     - 35
-     - 35
-     - 40
-     - 41
-     - 150
+     - 54
+     - 54
+     - 44
+     - 38
+     - 191
    * - power_array
+     - 3
      - 2
-     - 2
-     - 2
-     - 2
-     - 8
+     - 3
+     - 3
+     - 11
    * - feedback_divider
      - 1
      - 1
@@ -536,34 +536,33 @@ faults. On a 2-core machine it would take about 65 minutes.
      - 1
      - 3
    * - az_loop
-     - 0
-     - 0
-     - 0
      - 1
-     - 2
+     - 1
+     - 1
+     - 1
+     - 3
    * - quiescent
-     - 122
+     - 126
      - 
      - 
      - 
-     - 122
+     - 126
    * - offset, 30 samples
-     - 777 (36 a sample at most)
+     - 972 (37 a sample at most)
      - 
      - 
      - 
-     - 777
+     - 972
    * - comparator, extracted (pda_comparator)
-     - 163
-     - 156
-     - 158
-     - 164
-     - 640
+     - 126
+     - 126
+     - 127
+     - 140
+     - 519
 
-The runs add up to about 8036 s. The loop runs at about 130 s per simulated
+The runs add up to about 7783 s. The loop runs at about 120 s per simulated
 microsecond at tt. The comparator bench is the largest block run, because its
 trip and ramp searches take about 35 short transients at every corner.
-
 
 7. Design failures
 ==================

@@ -191,7 +191,7 @@ dither rows can be taken as met over mismatch.
 
 The offset bench of this cut runs both copies in ping-pong with the phase
 generator and finds each copy's trip by a successive-approximation search.
-Its 30 samples at tt (schematic, clean-clone CI run of commit 66eb61d) give a
+Its 30 samples at tt (schematic, clean-clone CI run of commit 4b1b1fc) give a
 difference between the copies with a sigma of 0.43 mV, and the 5 mA loop at
 ss_hot held three codes with the copies 0.5 mV apart but not 0.75 mV apart.
 Case R9 and its stricter form R14 therefore still hold, and the offset_pair

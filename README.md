@@ -17,7 +17,7 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
 
 ## 1 Results
 
-The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit 66eb61d (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason.
+The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit 4b1b1fc (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | Typical (tt) | Worst, where | View | Status |
 |---|---|---|---|---|---|
