@@ -167,8 +167,20 @@ period of six decisions, but the loop holds two limit cycles at tt. Reached
 slowly it runs the four-code triangle. After the regulation bench's step
 from 1 to 5 mA it runs a triangle over eight codes (10 to 17, about
 117 ns) and 37 mV, which the derivative lead does not pull back within the
-bench. At ss_cold and ss_hot, where a unit is 200 uA, the loop holds three
-codes and about 2 mV.
+bench (regulation bench, schematic with the comparator's wire-load
+estimates, commit f4f03b0). The final CI run of commit 4b1b1fc, without the
+wire-load estimates and with C23 at 30 fF, stayed on the four-code triangle
+(7.9 mV at tt). At ss_cold and ss_hot, where a unit is 200 uA, the loop
+holds three codes and 2.4 and 3.2 mV in that run.
+
+After reset the counter climbs one code a decision until VOUT passes 0.9 V,
+and the loop lag lets it overshoot to code 16. VOUT then peaks near 1.125 V
+at tt and takes about 1.1 us to fall back with the 0.2 mA load (regulation
+bench, schematic, 3 us window at commit e62b652). No row of the
+specification bounds this overshoot, but a user of the rail will see it.
+The bench now opens its 0.2 mA window late enough to judge the settled
+level, which is a fix of the bench only. The cause in the design, the lag,
+is the same as that of the limit cycle and stays open.
 
 More lead did not help while the comparator's delay is near 6 ns. With C_D
 at 24 fF and 28 fF (tau_D 12.8 and 14.9 ns, the second at the 15 ns cap of
@@ -214,7 +226,8 @@ and e62b652, not committed). None is in the design, for the reasons below.
 
 The common cause is headroom at ss_cold. There the inverter trip lies within
 a few tens of millivolts of both thresholds: a 1 um by 0.13 um device carries
-0.5 uA at VGS 0.5 V (NMOS) and 2.3 uA at VSG 0.58 V (PMOS), so VTn plus
+0.5 uA at VGS 0.5 V (NMOS) and 2.3 uA at VSG 0.58 V (PMOS) in a DC sweep of
+single devices at ss and -40 C (scratch deck, kit models), so VTn plus
 VTp is about 1.05 V against VIN of 1.08 V. A switch at a trip node has no
 overdrive, and a latch input biased at the trip is in weak inversion. A back
 end that works there needs inputs that are driven by the stages rather than
@@ -725,7 +738,9 @@ its cause and its fix.
      - After reset the counter climbs to code 16 and VOUT peaks near 1.125 V
        at tt, and the 0.2 mA sink takes 1.1 us to pull it back, so a 3 us
        window read 1.013 V at 0.2 mA.
-     - The 0.2 mA window opens at 1.5 us and the bench runs 3.65 us.
+     - The 0.2 mA window opens at 1.5 us and the bench runs 3.65 us. This
+       mends the bench only, and the overshoot itself stays open (section
+       2.3).
    * - lag bench
      - An included top leaves ``$ROOT`` in the d_cosim path unexpanded, and
        ngspice ran on without the controller after 'Cannot open shared
@@ -779,3 +794,20 @@ its cause and its fix.
        five samples at every load.
      - Nominal rows beside them, and the sweep and trace run with
        ``--samples 0``.
+   * - comparator bench
+     - The first ramp-delay measure took X1's crossing of its zero-input
+       waveform, so the comparator's offset divided by the ramp's slope
+       (0.2 mV over 0.15 mV/ns, about 1.3 ns) counted as delay.
+     - A static trip search comes first, and X1 is referred to its waveform
+       with VFB held at that trip.
+   * - comparator bench
+     - Each ``run`` in a control block starts a new plot, and the loop
+       counters kept as vectors were lost, so the searches stopped with
+       'RHS invalid'.
+     - Search state is kept in ``set`` variables.
+   * - divider fault
+     - The planted patch still named the 1 um segments after they were
+       widened, so it no longer applied and the first clean-clone CI run
+       failed on the fault check.
+     - The patch was rewritten against the 3 um segments and checked to move
+       function_typical to 1.050 V on a patched copy.
