@@ -15,20 +15,18 @@ xcp3  X1 P cap_cmim w=2u l=2u
 xcp4  X1 P cap_cmim w=2u l=2u
 xcp5  X1 P cap_cmim w=2u l=2u
 
-* bottom-plate switches
-xspr  P   AZ   VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; settles in 8 ns behind the VREF decoupling
-xspr2 P   AZB  VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Bottom-plate switches. The VREF pair is held on until the compare phase
+* begins, so P is released on the CP edge that takes it to VFB, after AZ has
+* sampled X2 and X3. A kick on P at that edge is erased as P settles to VFB,
+* and the two pairs switch in opposite senses on one edge, so their channel
+* charges cancel.
+xspr  P   CPB  VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; settles in 8 ns behind the VREF decoupling
+xspr2 P   CP   VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xspf  P   CP   VFB  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; small beside the 22.5 kOhm of the divider
 xspf2 P   CPB  VFB  VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Half-size dummies on the complementary phase take back the channel charge
-* of each bottom-plate edge. The VFB side needs its own pair because the
-* divider is 22.5 kOhm, so a kick there would still reach P in the compare
-* phase.
-xdp   P   AZB  P    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xspr
-xdpb  P   AZ   P    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdq   P   CPB  P    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xspf
-xdqb  P   CP   P    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* P is never left floating, so it needs no dummies. The VFB side keeps its
+* pair because the divider is 22.5 kOhm and the other copy samples VFB.
 xdv   VFB CPB  VFB  VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xspf
 xdvb  VFB CP   VFB  VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
@@ -40,18 +38,14 @@ xravg VFB F VSS rppd w=0.5u l=150u                                              
 xcf   F   VSS cap_cmim w=12u l=12u                                                               ; 218 fF, 17 ns with xravg
 xca   X1  A cap_cmim w=2u l=2u                                                                   ; C_A 6 fF, a lag of 3.4 ns against the lead of C_D
 
-* bottom-plate switches
-xsar  A   AZ   VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; as xspr
-xsar2 A   AZB  VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bottom-plate switches, released on the CP edge as those of P
+xsar  A   CPB  VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; as xspr
+xsar2 A   CP   VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsaf  A   CP   F    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; as xspf
 xsaf2 A   CPB  F    VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* dummies
-xda   A   AZB  A    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xsar
-xdab  A   AZ   A    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdf   A   CPB  A    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xsaf
-xdfb  A   CP   A    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xdg   F   CPB  F    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xsaf, F holds a kick for 17 ns
+* F keeps its dummies: it holds a kick for 17 ns
+xdg   F   CPB  F    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xsaf
 xdgb  F   CP   F    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * ------------------------------------------------------------------------------

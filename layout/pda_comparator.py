@@ -61,25 +61,17 @@ MOS = [
 
     "CAPS",
 
-    ("xspr",  "n", 0.50, 0.13, "VREF", "AZ",   "P"),
-    ("xdp",   "n", 0.25, 0.13, "P",    "AZB",  "P"),
+    ("xspr",  "n", 0.50, 0.13, "VREF", "CPB",  "P"),
     ("xspf",  "n", 0.50, 0.13, "VFB",  "CP",   "P"),
-    ("xdq",   "n", 0.25, 0.13, "P",    "CPB",  "P"),
     ("xdv",   "n", 0.25, 0.13, "VFB",  "CPB",  "VFB"),
-    ("xsar",  "n", 0.50, 0.13, "VREF", "AZ",   "A"),
-    ("xda",   "n", 0.25, 0.13, "A",    "AZB",  "A"),
+    ("xsar",  "n", 0.50, 0.13, "VREF", "CPB",  "A"),
     ("xsaf",  "n", 0.50, 0.13, "F",    "CP",   "A"),
-    ("xdf",   "n", 0.25, 0.13, "A",    "CPB",  "A"),
     ("xdg",   "n", 0.25, 0.13, "F",    "CPB",  "F"),
-    ("xspr2", "p", 0.50, 0.13, "VREF", "AZB",  "P"),
-    ("xdpb",  "p", 0.25, 0.13, "P",    "AZ",   "P"),
+    ("xspr2", "p", 0.50, 0.13, "VREF", "CP",   "P"),
     ("xspf2", "p", 0.50, 0.13, "VFB",  "CPB",  "P"),
-    ("xdqb",  "p", 0.25, 0.13, "P",    "CP",   "P"),
     ("xdvb",  "p", 0.25, 0.13, "VFB",  "CP",   "VFB"),
-    ("xsar2", "p", 0.50, 0.13, "VREF", "AZB",  "A"),
-    ("xdab",  "p", 0.25, 0.13, "A",    "AZ",   "A"),
+    ("xsar2", "p", 0.50, 0.13, "VREF", "CP",   "A"),
     ("xsaf2", "p", 0.50, 0.13, "F",    "CPB",  "A"),
-    ("xdfb",  "p", 0.25, 0.13, "A",    "CP",   "A"),
     ("xdgb",  "p", 0.25, 0.13, "F",    "CP",   "F"),
 ]
 
@@ -108,9 +100,9 @@ FIXED_NETS  = ["X3", "X2", "X1", "VIN"]
 # Phases take the lowest packed lanes and the sampled or filtered nodes the
 # highest, so that a gate column on a phase runs beside one of those nodes for
 # a short length only. A phase never runs in a lane next to such a node.
-# P is the most sensitive of them. AZ releases the bottom plates at the same
-# edge that samples X2 and X3, so any difference between the AZ and AZB
-# coupling onto P is held as offset, about 85 mV per fF at tt.
+# P and A are released on the CP edge that takes them to VFB and F, after AZ
+# has sampled X2 and X3, so a phase's coupling onto them is erased as they
+# settle; X1, X2 and X3 float through the compare phase and keep any kick.
 PHASES = ["AZ", "AZB", "AZE", "AZEB", "CP", "CPB"]
 QUIET  = ["P", "A", "F", "VFB", "VREF", "VOUT", "Y1", "Y2", "Y3"]
 
