@@ -124,9 +124,14 @@ print supply_ua
 * Ten halvings of VFB between -4 and +4 mV about VREF, judged by the decision
 * held at 33 ns. VOUT stays at 0.9 V from here on. Each run starts a plot of
 * its own, so the search state is kept in variables rather than vectors.
+* A search that never moved one of its bounds found no trip inside the
+* range, yet would end next to that bound, so it prints no trip and skips the
+* ramp.
 
 set low = -4e-3
 set high = 4e-3
+set raised = 0
+set lowered = 0
 set step = 0
 while $step lt 10
   let middle = ($low + $high) / 2
@@ -139,22 +144,22 @@ while $step lt 10
   meas tran held find v(cmp) at=33n
   if held lt vhalf
     set high = $trial
+    set lowered = 1
   else
     set low = $trial
+    set raised = 1
   end
   let next = $step + 1
   set step = "$&next"
 end
 let trip = ($low + $high) / 2
 set trip = "$&trip"
-
-* X1 with VFB held at the trip
-alterparam dvfb = $trip
-reset
-run
-linearize v(xdut.x1)
-let x1_trip = v(xdut.x1)
-set trip_plot = $curplot
+set bracketed = 0
+if $raised = 1
+  if $lowered = 1
+    set bracketed = 1
+  end
+end
 
 * ------------------------------------------------------------------------------
 * Ramp delay
@@ -164,56 +169,67 @@ set trip_plot = $curplot
 * flips the decision held at 33 ns. The delay runs from the time at which
 * X1 passes its level of the trip run to the strobe, where CP falls.
 
-set ramp_worst = -99
-set ramps = 0
-foreach sign 1 -1
-  set early = 16e-9
-  set late = 30e-9
-  set found = 0
-  set crossing_time = -99
-  set strobe_time = -99
-  set step = 0
-  while $step lt 10
-    let middle = ($early + $late) / 2
-    set trial = "$&middle"
-    alterparam slope = {$sign * 0.15e6}
-    alterparam tzero = $trial
-    reset
-    run
-    let vhalf = v(vin)[0] / 2
-    let held = -99
-    let strobe = -99
-    meas tran held find v(cmp) at=33n
-    meas tran strobe when v(cp)=vhalf fall=2
-    let flips = $sign * (held - vhalf) lt 0
-    if flips
-      set early = $trial
-      set found = 1
-      set strobe_time = "$&strobe"
-      linearize v(xdut.x1)
-      let moved = $sign * (v(xdut.x1) - {$trip_plot}.x1_trip)
-      let crossing = -99
-      meas tran crossing when moved=0 cross=last from=22n to=$strobe_time
-      set crossing_time = "$&crossing"
-    else
-      set late = $trial
+if $bracketed = 1
+
+* X1 with VFB held at the trip
+  alterparam dvfb = $trip
+  reset
+  run
+  linearize v(xdut.x1)
+  let x1_trip = v(xdut.x1)
+  set trip_plot = $curplot
+
+  set ramp_worst = -99
+  set ramps = 0
+  foreach sign 1 -1
+    set early = 16e-9
+    set late = 30e-9
+    set found = 0
+    set crossing_time = -99
+    set strobe_time = -99
+    set step = 0
+    while $step lt 10
+      let middle = ($early + $late) / 2
+      set trial = "$&middle"
+      alterparam slope = {$sign * 0.15e6}
+      alterparam tzero = $trial
+      reset
+      run
+      let vhalf = v(vin)[0] / 2
+      let held = -99
+      let strobe = -99
+      meas tran held find v(cmp) at=33n
+      meas tran strobe when v(cp)=vhalf fall=2
+      let flips = $sign * (held - vhalf) lt 0
+      if flips
+        set early = $trial
+        set found = 1
+        set strobe_time = "$&strobe"
+        linearize v(xdut.x1)
+        let moved = $sign * (v(xdut.x1) - {$trip_plot}.x1_trip)
+        let crossing = -99
+        meas tran crossing when moved=0 cross=last from=22n to=$strobe_time
+        set crossing_time = "$&crossing"
+      else
+        set late = $trial
+      end
+      let next = $step + 1
+      set step = "$&next"
     end
-    let next = $step + 1
-    set step = "$&next"
-  end
-  if $found = 1
-    if $crossing_time gt 0
-      let delay = 1e9 * ($strobe_time - $crossing_time)
-      let worst = max(delay, $ramp_worst)
-      set ramp_worst = "$&worst"
-      let count = $ramps + 1
-      set ramps = "$&count"
+    if $found = 1
+      if $crossing_time gt 0
+        let delay = 1e9 * ($strobe_time - $crossing_time)
+        let worst = max(delay, $ramp_worst)
+        set ramp_worst = "$&worst"
+        let count = $ramps + 1
+        set ramps = "$&count"
+      end
     end
   end
-end
-if $ramps = 2
-  let ramp_delay_ns = $ramp_worst
-  let trip_mv = 1e3 * $trip
-  print ramp_delay_ns trip_mv
+  if $ramps = 2
+    let ramp_delay_ns = $ramp_worst
+    let trip_mv = 1e3 * $trip
+    print ramp_delay_ns trip_mv
+  end
 end
 .endc

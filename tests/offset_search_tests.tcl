@@ -1,7 +1,7 @@
 # ==============================================================================
 # offset_search_tests.tcl : trip search of the offset bench, ideal comparators
 # ==============================================================================
-# Sourced by run_tests.tcl, which supplies record, near and scratch. The
+# Sourced by run_tests.tcl, which supplies record, within and scratch. The
 # offset deck runs with its circuits replaced by the ideal comparators of
 # tests/cases/offset_ideal.inc, whose offsets are known.
 
@@ -44,10 +44,6 @@ proc offset_run {name tag1 tag2} {
         }
     }
     return $found
-}
-
-proc within {name value answer tolerance} {
-    record $name [expr {abs($value - $answer) <= $tolerance}] "got $value, expected $answer"
 }
 
 # copy A at +1.2 mV and copy B at -2.3 mV, then the other way round

@@ -49,6 +49,11 @@ proc near {name value answer tolerance} {
     record $name $ok "got $value, expected $answer"
 }
 
+# value within an absolute tolerance of the answer
+proc within {name value answer tolerance} {
+    record $name [expr {abs($value - $answer) <= $tolerance}] "got $value, expected $answer"
+}
+
 # script must stop with an error whose text matches
 proc fails {name pattern script} {
     set status [catch {uplevel 1 $script} message]
@@ -335,6 +340,7 @@ record figures.unknown_bench [expr {$status == 1}] "exit status $status"
 
 source [file join $root tests lag_tests.tcl]
 source [file join $root tests offset_search_tests.tcl]
+source [file join $root tests comparator_search_tests.tcl]
 
 # ------------------------------------------------------------------------------
 # Summary
