@@ -70,33 +70,47 @@ proc lag::lines {path} {
 }
 
 # A bench deck rewritten for this run: the header and the sign-off netlist
-# replace the deck's own includes of the leaf blocks and the kit's buffer,
-# and the top is written
-# in place, because ngspice does not expand $ROOT in the d_cosim path.
+# replace the deck's own includes of the leaf blocks and the kit's buffer.
+# Every other include is written in place, because ngspice does not expand
+# $ROOT in the d_cosim path of an included top.
 proc lag::deck {bench header netlist} {
     variable root
-    set lines [lines [file join $root benches $bench]]
+    set path [file normalize [file join $root benches $bench]]
+    set lines [lines $path]
     set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
-            if {[file pathtype $path] ne "absolute"} {
-                set path [file normalize [file join $root benches $path]]
-            }
-            if {[file tail $path] eq "wisp_rail.spice"} {
-                foreach top [lines $path] {
-                    lappend out [string map [list {$ROOT} $root] $top]
-                }
-                continue
-            }
-            if {[file tail [file dirname $path]] eq "circuits" || [file tail $path] eq "sg13g2_stdcell.spice"} {
-                continue
-            }
-            set line ".include $path"
-        }
-        lappend out [string map [list {$ROOT} $root] $line]
+    return [join [concat $out [expand [lrange $lines 1 end] $path {}]] "\n"]
+}
+
+# Lines of a deck or an included file with its includes followed. A path is
+# taken relative to the file that includes it.
+proc lag::expand {lines path stack} {
+    variable root
+    if {$path in $stack} {
+        error "[file tail $path] includes itself"
     }
-    return [join $out "\n"]
+    lappend stack $path
+    set folder [file dirname $path]
+    set out {}
+    foreach line $lines {
+        if {![regexp -nocase {^\.include\s+(\S+)} $line -> target]} {
+            lappend out [string map [list {$ROOT} $root] $line]
+            continue
+        }
+        if {[string first {$PDK_ROOT} $target] >= 0} {
+            set target [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $target]
+        }
+        set target [file normalize [file join $folder $target]]
+        set name [file tail $target]
+        set leaf [expr {[file tail [file dirname $target]] eq "circuits" && $name ne "wisp_rail.spice"}]
+        if {$leaf || $name eq "sg13g2_stdcell.spice"} {
+            continue
+        }
+        if {![file readable $target]} {
+            error "[file tail $path] includes $target, which cannot be read"
+        }
+        lappend out {*}[expand [lines $target] $target $stack]
+    }
+    return $out
 }
 
 proc lag::simulate {name text folder} {

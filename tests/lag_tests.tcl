@@ -1,7 +1,8 @@
 # ==============================================================================
 # lag_tests.tcl : known-answer tests of the loop lag measurement
 # ==============================================================================
-# Sourced by run_tests.tcl, which supplies record, near, fails and grid.
+# Sourced by run_tests.tcl, which supplies record, near, fails, grid and
+# scratch.
 
 source [file join $root scripts lag.tcl]
 
@@ -76,3 +77,34 @@ set searched "Error: measure  crossing  when(WHEN) : out of interval\nramp_delay
 record lag.log_measure [expr {[catch {lag::check_log comparator $searched}] == 0}] "a guarded measure stopped the bench"
 fails lag.log_library {Cannot open} {lag::check_log path "${clean}Cannot open shared library x.so"}
 fails lag.log_timestep {Timestep too small} {lag::check_log path "doAnalyses: TRAN:  Timestep too small"}
+
+# ------------------------------------------------------------------------------
+# Deck rewriting
+# ------------------------------------------------------------------------------
+# tests/cases/lag_nested.sp includes outer.inc, which includes the top and
+# inner.inc by paths relative to itself. Leaf blocks and kit cells drop out.
+
+set nested [split [lag::deck [file join $root tests cases lag_nested.sp] HEADER NETLIST] "\n"]
+set includes [lsearch -all -inline -regexp $nested {^\.include}]
+record lag.nested_includes [expr {$includes eq {{.include HEADER} {.include NETLIST}}}] "includes left: $includes"
+set order [lmap pattern {{^\.subckt wisp_rail } {^rinner } {^router } {^vcase }} {lsearch -regexp $nested $pattern}]
+record lag.nested_order [expr {[lsearch $order -1] < 0 && $order eq [lsort -integer $order]}] "lines at $order"
+record lag.nested_root [expr {[lsearch $nested {*$ROOT*}] < 0 && [lsearch $nested "*$root/build/cosim/wisp_ctrl_cosim.so*"] >= 0 && [lsearch $nested ".param folder=\"$root/build\""] >= 0}] "\$ROOT left or not expanded"
+
+# the lag path deck takes its top and sources from the loop include
+set path [split [lag::deck lag_path.sp HEADER NETLIST] "\n"]
+set includes [lsearch -all -inline -regexp $path {^\.include}]
+set found [lmap pattern {{^\.subckt wisp_rail } {^xdut vin 0 vout vref clk rst_n wisp_rail} {^vclk } {^vvin } {^vhold }} {lsearch -regexp $path $pattern}]
+record lag.path_deck [expr {[llength $includes] == 2 && [lsearch $found -1] < 0}] "includes $includes, lines at $found"
+
+# an include of itself or of a missing file stops the rewriting
+set folder [file join $scratch lag_includes]
+file mkdir $folder
+set channel [open [file join $folder looped.inc] w]
+puts $channel "* looped\n.include looped.inc"
+close $channel
+set channel [open [file join $folder missing.sp] w]
+puts $channel "* missing\n.include absent.inc"
+close $channel
+fails lag.nested_loop {includes itself} {lag::deck [file join $folder looped.inc] HEADER NETLIST}
+fails lag.nested_missing {cannot be read} {lag::deck [file join $folder missing.sp] HEADER NETLIST}
