@@ -10,8 +10,10 @@ import pya
 # Each row is drawn left to right in the order below. The capacitors take
 # the bays between the groups: C23 and C12 between the stages, and the input
 # units between stage 1 and the bottom-plate switches, which keeps X1, X2, X3,
-# P and A short. The gate column runs beside the right terminal, so every switch has
-# its sampled node on the left and only the dummies put a phase next to it.
+# P and A short. The gate column runs beside the right terminal. The order
+# within a group puts each sampled node (X1 to X3, Y1, Y2, VFB, P) beside as
+# many columns of a phase as of its complement in the same row, because a
+# phase kick left on X1 moves the trip by about 45 mV per fF.
 
 MOS = [
     # name    type  w     l     right  gate   left
@@ -28,25 +30,25 @@ MOS = [
     ("xpi",   "p", 1.20, 0.13, "LAT",  "CPB",  "PI"),
     ("xpi2",  "p", 0.60, 0.30, "PI",   "Y3",   "VIN"),
 
-    ("xn3", "n", 0.30, 0.30, "VSS", "X3", "Y3"),
-    ("xs3", "n", 2.00, 0.13, "Y3", "AZ", "X3"),
-    ("xd3", "n", 1.00, 0.13, "X3", "AZB", "X3"),
-    ("xd3o", "n", 1.00, 0.13, "Y3", "AZB", "Y3"),
-    ("xp3", "p", 0.60, 0.30, "VIN", "X3", "Y3"),
-    ("xs3b", "p", 2.00, 0.13, "Y3", "AZB", "X3"),
-    ("xd3b", "p", 1.00, 0.13, "X3", "AZ", "X3"),
-    ("xd3p", "p", 1.00, 0.13, "Y3", "AZ", "Y3"),
+    ("xn3",   "n", 0.30, 0.30, "VSS",  "X3",   "Y3"),
+    ("xs3",   "n", 2.00, 0.13, "Y3",   "AZ",   "X3"),
+    ("xd3",   "n", 1.00, 0.13, "X3",   "AZB",  "X3"),
+    ("xd3o",  "n", 1.00, 0.13, "Y3",   "AZB",  "Y3"),
+    ("xd3p",  "p", 1.00, 0.13, "Y3",   "AZ",   "Y3"),
+    ("xp3",   "p", 0.60, 0.30, "Y3",   "X3",   "VIN"),
+    ("xs3b",  "p", 2.00, 0.13, "Y3",   "AZB",  "X3"),
+    ("xd3b",  "p", 1.00, 0.13, "X3",   "AZ",   "X3"),
 
     "C23",
 
-    ("xd2o", "n", 1.00, 0.13, "Y2", "AZB", "Y2"),
-    ("xn2", "n", 0.30, 0.30, "Y2", "X2", "VSS"),
-    ("xs2", "n", 2.00, 0.13, "Y2", "AZ", "X2"),
-    ("xd2", "n", 1.00, 0.13, "X2", "AZB", "X2"),
-    ("xp2", "p", 0.60, 0.30, "VIN", "X2", "Y2"),
-    ("xs2b", "p", 2.00, 0.13, "Y2", "AZB", "X2"),
-    ("xd2b", "p", 1.00, 0.13, "X2", "AZ", "X2"),
-    ("xd2p", "p", 1.00, 0.13, "Y2", "AZ", "Y2"),
+    ("xd2o",  "n", 1.00, 0.13, "Y2",   "AZB",  "Y2"),
+    ("xn2",   "n", 0.30, 0.30, "Y2",   "X2",   "VSS"),
+    ("xs2",   "n", 2.00, 0.13, "Y2",   "AZ",   "X2"),
+    ("xd2",   "n", 1.00, 0.13, "X2",   "AZB",  "X2"),
+    ("xd2p",  "p", 1.00, 0.13, "Y2",   "AZ",   "Y2"),
+    ("xp2",   "p", 0.60, 0.30, "Y2",   "X2",   "VIN"),
+    ("xs2b",  "p", 2.00, 0.13, "Y2",   "AZB",  "X2"),
+    ("xd2b",  "p", 1.00, 0.13, "X2",   "AZ",   "X2"),
 
     "C12",
 
@@ -63,15 +65,15 @@ MOS = [
 
     ("xdv",   "n", 0.25, 0.13, "VFB",  "CPB",  "VFB"),
     ("xspr",  "n", 0.50, 0.13, "VREF", "CPB",  "P"),
+    ("xsaf",  "n", 0.50, 0.13, "F",    "CP",   "A"),
     ("xspf",  "n", 0.50, 0.13, "VFB",  "CP",   "P"),
     ("xsar",  "n", 0.50, 0.13, "VREF", "CPB",  "A"),
-    ("xsaf",  "n", 0.50, 0.13, "F",    "CP",   "A"),
     ("xdg",   "n", 0.25, 0.13, "F",    "CPB",  "F"),
     ("xdvb",  "p", 0.25, 0.13, "VFB",  "CP",   "VFB"),
     ("xspr2", "p", 0.50, 0.13, "VREF", "CP",   "P"),
+    ("xsaf2", "p", 0.50, 0.13, "F",    "CPB",  "A"),
     ("xspf2", "p", 0.50, 0.13, "VFB",  "CPB",  "P"),
     ("xsar2", "p", 0.50, 0.13, "VREF", "CP",   "A"),
-    ("xsaf2", "p", 0.50, 0.13, "F",    "CPB",  "A"),
     ("xdgb",  "p", 0.25, 0.13, "F",    "CP",   "F"),
 ]
 
@@ -92,22 +94,25 @@ CF  = ("xcf",  "F",  "VSS", 12.0)
 RAVG = ("xravg", "VFB", "F", 0.5, 13.94, 9)
 
 # Lanes at the top of the channel, bottom up. X1, X2 and X3 run between ground
-# lanes, and every other net shares the packed lanes below them. X3 and X2
-# never overlap along the channel, so they share one lane.
+# lanes, and X3 and X2 never overlap along the channel, so they share one.
 FIXED_LANES = ["VSS", ("X3", "X2"), "VSS", "X1", "VSS", "VIN"]
 FIXED_NETS  = ["X3", "X2", "X1", "VIN"]
 
-# Phases take the lowest packed lanes and the sampled or filtered nodes the
-# highest, so that a gate column on a phase runs beside one of those nodes for
-# a short length only. A phase never runs in a lane next to such a node.
-# P and A are released on the CP edge that takes them to VFB and F, after AZ
-# has sampled X2 and X3, so a phase's coupling onto them is erased as they
-# settle; X1, X2 and X3 float through the compare phase and keep any kick.
-PHASES = ["AZ", "AZB", "AZE", "AZEB", "CP", "CPB"]
-QUIET  = ["P", "A", "F", "VFB", "VREF", "VOUT", "Y1", "Y2", "Y3"]
+# Lanes at the bottom, above the ground lane. Y1 to Y3 lie lowest, so that
+# their columns from the NMOS row run beside the X columns for a short length
+# only (the wire Miller capacitance slows every stage). Each pair of
+# complementary phases runs between ground lanes, so a column that crosses
+# the pair couples to both phases alike.
+PHASE_LANES = [("Y3", "Y2", "Y1"), "VSS", "CP", "CPB", "VSS", ("AZ", "AZE"), ("AZB", "AZEB"), "VSS"]
+PHASES      = ["AZ", "AZB", "AZE", "AZEB", "CP", "CPB"]
+LOW_NETS    = ["Y3", "Y2", "Y1"] + PHASES
+
+# The other nets share the packed lanes between, the filtered nodes highest.
+QUIET = ["P", "A", "F", "VFB", "VREF", "VOUT"]
 
 LABELS = ["VIN", "VSS", "VFB", "VREF", "VOUT", "AZ", "AZB", "AZE", "AZEB",
-          "CP", "CPB", "CMP", "X1", "Y1", "X2", "Y2", "X3", "Y3"]
+          "CP", "CPB", "CMP", "X1", "Y1", "X2", "Y2", "X3", "Y3",
+          "P", "A", "F", "LAT", "LATB", "NI", "PI", "NK", "PK"]
 
 TAP_EVERY = 8
 
@@ -370,18 +375,10 @@ def spans_of(items):
                       above + (side == "above"), below + (side == "below"))
     return spans
 
-def clash(net, other):
-    return (net in PHASES and other in QUIET) or (net in QUIET and other in PHASES)
-
 def fits(net, low, high, lane, lanes):
     for other_low, other_high, other in lanes[lane]:
         if not (high + LANE_GAP < other_low or low > other_high + LANE_GAP):
             return False
-    for neighbour in (lane - 1, lane + 1):
-        if 0 <= neighbour < len(lanes):
-            for other_low, other_high, other in lanes[neighbour]:
-                if clash(net, other) and low < other_high and other_low < high:
-                    return False
     return True
 
 def pack(spans, lane_count):
@@ -391,9 +388,7 @@ def pack(spans, lane_count):
     for net in order:
         low, high, above, below = spans[net]
         target = above / float(above + below) * (lane_count - 1)
-        if net in PHASES:
-            target = 0
-        elif net in QUIET:
+        if net in QUIET:
             target = lane_count - 1
         for lane in sorted(range(lane_count), key=lambda i: abs(i - target)):
             if fits(net, low, high, lane, lanes):
@@ -404,23 +399,28 @@ def pack(spans, lane_count):
             return None
     return assignment
 
-place(1 + len(FIXED_LANES))
-spans = spans_of(c for c in columns if c[0] not in FIXED_NETS)
+place(1 + len(PHASE_LANES) + len(FIXED_LANES))
+spans = spans_of(c for c in columns if c[0] not in FIXED_NETS + LOW_NETS)
 packed = None
 packed_count = 1
 while packed is None:
     packed_count += 1
     packed = pack(spans, packed_count)
 
-# lane 0 is ground, then the packed lanes, then the fixed ones
-lane_of = dict((net, 1 + lane) for net, lane in packed.items())
-lane_count = 1 + packed_count + len(FIXED_LANES)
-fixed_base = 1 + packed_count
-for offset, nets in enumerate(FIXED_LANES):
-    if nets != "VSS":
-        for net in (nets if isinstance(nets, tuple) else (nets,)):
-            lane_of[net] = fixed_base + offset
-ground_lanes = [0] + [fixed_base + i for i, net in enumerate(FIXED_LANES) if net == "VSS"]
+# lane 0 is ground, then the phase lanes, the packed lanes and the fixed ones
+phase_count = len(PHASE_LANES)
+lane_of = dict((net, 1 + phase_count + lane) for net, lane in packed.items())
+lane_count = 1 + phase_count + packed_count + len(FIXED_LANES)
+fixed_base = 1 + phase_count + packed_count
+ground_lanes = [0]
+for base, listing in ((1, PHASE_LANES), (fixed_base, FIXED_LANES)):
+    for offset, nets in enumerate(listing):
+        if nets == "VSS":
+            ground_lanes.append(base + offset)
+        else:
+            for net in (nets if isinstance(nets, tuple) else (nets,)):
+                lane_of[net] = base + offset
+phase_grounds = [1 + i for i, net in enumerate(PHASE_LANES) if net == "VSS"]
 
 place(lane_count)
 
@@ -447,10 +447,12 @@ for net, level, x, y_from, side in columns:
 # beside X1, X2 and X3 run as far right as any of them.
 strap_x = -1.2
 shield_end = max(extents[lane_of["X1"]][1], extents[lane_of["X2"]][1]) + 0.5
+phase_end = max(extents[lane_of[net]][1] for net in PHASES) + 0.5
 for lane in ground_lanes:
-    extent = extents.setdefault(lane, [strap_x, shield_end])
+    end = phase_end if lane in phase_grounds else shield_end
+    extent = extents.setdefault(lane, [strap_x, end])
     extent[0] = strap_x
-    extent[1] = max(extent[1], shield_end)
+    extent[1] = max(extent[1], end)
     via(3, strap_x, lane_y[lane])
 box(METAL[4], strap_x - WIRE / 2, lane_y[0] - 0.15, strap_x + WIRE / 2, lane_y[ground_lanes[-1]] + 0.15)
 segments[4].append(("VSS", strap_x, lane_y[0] - 0.15, lane_y[ground_lanes[-1]] + 0.15))
