@@ -16,6 +16,13 @@ vsense vout load 0
 iload  load 0 pwl(0 0 20n 0 220n {iload})
 
 .ic v(vout)=0.9 v(xdut.vfb)=0.45
+
+* Copy A's stage inputs start near their trip, as an auto-zero leaves them.
+* Copy A compares while CLK is low, and at t=0 X1, X2 and X3 hold only leakage
+* against rshunt, on which the operating point stops for some mismatch draws
+* at ff_cold.
+.ic v(xdut.xcmpa.x1)={0.45*vdd} v(xdut.xcmpa.x2)={0.45*vdd} v(xdut.xcmpa.x3)={0.45*vdd}
+
 .tran 0.1n 1.2u
 
 .control

@@ -29,12 +29,6 @@ rrst  rst_src  rst_n 1k
 
 xdut vin 0 vout vref clk rst_n wisp_rail
 
-* Copy A's stage inputs start near their trip, as an auto-zero leaves them.
-* Copy A compares while CLK is low, and at t=0 X1, X2 and X3 hold only leakage
-* against rshunt, on which the operating point stops for some mismatch draws
-* at ff_cold.
-.ic v(xdut.xcmpa.x1)={0.45*vdd} v(xdut.xcmpa.x2)={0.45*vdd} v(xdut.xcmpa.x3)={0.45*vdd}
-
 * Loop runs use SPICE's default reltol. The block benches' 1e-4 takes three
 * times the time points here, and no loop figure needs better than 1 mV.
 .option reltol=1e-3
