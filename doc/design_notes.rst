@@ -235,6 +235,52 @@ settled through switches, with its kickback balanced, or a bias that is not
 an inverter's trip. The limit-cycle rows therefore stand open, with the
 attempts recorded here.
 
+A fifth set of back ends took the second way: the latch's gates are coupled
+by cmim caps from the last stage and from a matched reference branch, and
+reset to VIN through PMOS switches during auto-zero, so they sit with full
+overdrive when CP falls. For these runs the comparator bench read CMP just
+before the strobe and 1 ns after it (comparator bench, schematic, working
+copies of commit 549c21d, not committed). The table gives what they did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Back end
+     - Result
+   * - Two stages with diode loads (gain about 6 and 4), StrongARM on gates
+       coupled from Y2 and from a copy of the stage 2 load, NAND hold latch
+     - Decided wrongly at tt. The strobe pulled both gates down 0.4 V and
+       Y2 and the copy by 0.10 and 0.11 V, and the difference, about 10 mV
+       at the gates, beat the 8 mV signal.
+   * - As above, the reference a whole auto-zeroed copy of stage 2
+     - The kicks matched to about 3 mV, but the gain from VFB to the gates
+       was 2.6, and +1 mV was decided wrongly at tt.
+   * - NMOS diode loads and 13.5 fF coupling caps (gain 4.9), NAND hold
+       latch
+     - The hold latch loads the two outputs unequally by the state it holds,
+       so the StrongARM repeated its last decision against +7 mV at the
+       gates.
+   * - As above, an inverter on each output and a NOR hold latch
+     - At tt it decided in 0.44 ns after the strobe with 22.6 uA, a ramp
+       delay of 0.63 ns and a trip of -0.40 mV. At ss_cold CMP had not
+       turned 1 ns after the strobe (ramp delay 1.23 ns, 5.8 uA).
+   * - Double-tail latch, dummies on Y1, Y2 and the reference removed
+     - Decided +1 mV wrongly at tt. At ss_cold the outputs stayed between
+       0.45 and 0.55 V for more than 0.9 ns.
+   * - NOR-latch version with those dummies removed
+     - Ramp delay 0.55 ns at tt, but the trip moved to +2.12 mV, so +1 mV
+       was decided wrongly. At ss_cold -1 mV resolved 0.90 ns after the
+       strobe and +1 mV not within 1 ns.
+
+The best of them would give a lag near 2.0 ns at tt and 3.0 ns at ss_cold
+with the measured time from the CLK edge to the current step, against 2 and
+2.5 ns. At ss_cold the regenerating pair passes through mid-rail, where both
+of its devices are weak, and the gates are reset as AZ rises about 0.35 ns
+after the strobe, before the latch has finished. The front end also slows
+there, since the self-biased inverters carry about a quarter of their
+current at tt. None of these back ends is in the design.
+
 3. Offset and matching
 ======================
 
