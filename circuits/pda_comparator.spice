@@ -44,7 +44,7 @@ xsar2 A   CP   VREF VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 xsaf  A   CP   F    VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; as xspf
 xsaf2 A   CPB  F    VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* F keeps its dummies: it holds a kick for 17 ns
+* F keeps its dummies, because it holds a kick for 17 ns
 xdg   F   CPB  F    VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u ; half of xsaf
 xdgb  F   CP   F    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 

@@ -354,6 +354,125 @@ ten samples at every corner (divider bench, schematic, commit a2e51e1). The wide
 needed the upper compensation cap raised from 255 to 384 fF. The divider
 then settles to 50 uV of a 10 mV step in 32 ns at tt and 37 ns at ss_cold.
 
+3.4 Bottom-plate release
+------------------------
+
+The bottom plates of C_P and C_A were released by AZ, the edge that also
+samples X2 and X3, so a kick on P at that edge was partly stored by stages 2
+and 3 as offset. Extracted, P coupled 0.5 fF more to AZB than to AZ, and the
+trip lay near -10 mV. The VREF switches of P and A are now driven by CPB and
+CP, so the bottom plates stay on VREF until the compare phase begins and are
+never left floating. A kick on P at the CP edge is erased as P settles to
+VFB, and the VREF and VFB switches change state in opposite senses at that
+one edge, so the eight dummies on P and A were removed. On the schematic the
+comparator bench gave at tt a trip of -0.32 mV, resolve times of 1.72 and
+2.49 ns and 24.6 uA, and the lag bench 7.00 ns (commit 549c21d). The offset
+bench (30 samples, tt) gave offset_mv from 0.17 to 1.75 mV and a difference
+between the copies from 0.04 to 2.43 mV, sigma 0.49 mV. On the extracted
+netlist, removing every phase coupling of P, A and F moved the trip by
+0.35 mV only.
+
+3.5 Drawn comparator
+--------------------
+
+The extracted comparator's trip is set by the phase couplings left on the
+nodes that float through the compare phase. Each was found by adding 0.1 fF
+to one coupling of an extracted netlist whose phase couplings had all been
+made equal, and searching the trip at tt with ideal phases and the previous
+decision forced (scratch deck built from the comparator bench, working copy
+of commit 8c1ae95). The table gives the shift of the trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 0.1 fF added between
+     - Trip shift (mV)
+   * - X1 and AZE
+     - +4.64
+   * - Y1 and CP
+     - +0.70
+   * - VFB and CP
+     - -0.54
+   * - Y1 and AZE
+     - +0.34
+   * - Y2 and AZ
+     - +0.21
+   * - VREF and CP
+     - 0.00
+
+X1 therefore needs its AZE and AZEB couplings equal within about 0.01 fF.
+The layout was changed in three steps, each extracted by Magic (working
+copies, the last committed). The table gives the difference of each node's
+coupling to a phase and to its complement, the wire capacitance between each
+stage's input and output, and the trip found as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - X1 AZE-AZEB (fF)
+     - Y1 AZE-AZEB (fF)
+     - Y2 AZ-AZB (fF)
+     - VFB CP-CPB (fF)
+     - X1-Y1, X2-Y2, X3-Y3 (fF)
+     - Trip at tt (mV)
+   * - Earlier drawing, plates released by CP (commit 549c21d)
+     - +0.077
+     - +0.413
+     - -0.219
+     - -0.46
+     - 3.36, 3.39, 3.04
+     - +6.4
+   * - Device order with each sampled node beside as many columns of a
+       phase as of its complement (commit 8c1ae95)
+     - -0.031
+     - -0.047
+     - +0.061
+     - -0.136
+     - 3.36, 3.39, 3.04
+     - -1.38
+   * - Each phase pair between ground lanes, bottom-plate group reordered
+     - -0.012
+     - +0.073
+     - +0.102
+     - 0.000
+     - 3.74, 3.42, 3.97
+     - +0.87
+   * - Y1 to Y3 in the lowest lane (commit 2f352b8)
+     - +0.023
+     - +0.279
+     - +0.289
+     - 0.000
+     - 2.46, 2.77, 2.56
+     - -0.67
+
+The third step was +25.4 mV at ss_cold and +8.5 mV at ss_hot with the same
+deck, because the extracted chain is too slow there. Wire capacitance from a
+stage's input to its output is multiplied by the stage's gain. With 0, 1, 2
+and 3.5 fF added from each X to its Y on the schematic, the decision part of
+the comparator bench resolved +1 mV in 2.91, 3.65, 4.38 and 5.70 ns and
+-1 mV in 3.92, 4.31, 4.88 and 6.31 ns at ss_cold (scratch deck, commit
+549c21d). The X and Y columns of each switch run side by side from the
+device to their lanes, so the last step moved the Y lanes to the bottom of
+the channel, where the Y columns from the NMOS row are short, and cut the
+capacitance by about a third.
+
+The drawn comparator of commit 2f352b8 passes DRC and LVS and draws 26.4 uA
+at tt, within 27 uA. Its decisions still miss (comparator bench on the
+extracted netlist, sign-off of a working copy of the same drawing): +1 mV is
+decided in 4.89 ns at tt and 6.92 ns at ss_hot but -1 mV is decided wrongly
+at both, ss_cold decides neither, and ff_cold decides both, in 3.46 and
+4.53 ns. In the loop it does worse. With its extracted netlist in the
+regulation bench the mean VOUT at tt was 0.920, 0.919 and 0.922 V, outside
+0.885 to 0.915 V, and the offset bench gave trips of +7.38 and +3.31 mV for
+the two copies with the real phase generator (working copy of commit
+2f352b8 with the layout key, nominal). The ideal-phase deck gave -0.67 mV
+for the same netlist, so the difference lies in the phase edges, whose
+timing and slope under the phase lanes' load were not measured yet. The X1
+dummies were trimmed for the schematic's charge split with the real phases.
+The comparator's schematic therefore stays in the loop benches. A chain with fewer, lower-gain stages and a latch that works at
+ss_cold, drawn with its X nodes routed beside the devices, is what remains.
+
 4. Crossed corners
 ==================
 
@@ -825,7 +944,8 @@ its cause and its fix.
      - P couples 2.34 fF to AZB and 1.82 fF to AZ, and the AZ edge releases
        the bottom plates as it samples X2 and X3, so the extracted trip lies
        near -10 mV at tt. Scaling P to AZB by 0.95 alone moved it by 4 mV.
-     - Open. The extracted netlist stays out of the loop benches (pending).
+     - P and A are released on the CP edge that takes them to VFB and F
+       (section 3.4).
    * - pda_comparator layout
      - Grounded shields beside every clock column and around the P, A, F and
        VFB lanes cut each clock coupling about tenfold (P to AZ and AZB 0.156
@@ -833,8 +953,8 @@ its cause and its fix.
        about 35 fF on CP and CPB. The extracted comparator still failed a
        1 mV decision at tt and resolved in 5.91 ns (working copy, not
        committed).
-     - Open. Shields only where a clock runs beside a sampled node, and
-       further off, are the next try.
+     - Each phase pair between ground lanes instead, with the device order
+       balanced (section 3.5).
    * - records
      - The held-load bench's only rows took mismatch samples, so the sweep ran
        five samples at every load.
@@ -851,6 +971,43 @@ its cause and its fix.
        counters kept as vectors were lost, so the searches stopped with
        'RHS invalid'.
      - Search state is kept in ``set`` variables.
+   * - pda_comparator layout
+     - With the bottom plates released by CP, the extracted trip was +6.4 mV
+       at tt, from 0.08 fF more AZE than AZEB on X1 and 0.41 fF on Y1: each
+       row put a sampled node beside a phase column more often than beside
+       its complement.
+     - Device order that balances the columns in each row, phase pairs
+       between ground lanes, Y lanes lowest (section 3.5). Still open at
+       ss_cold and in the loop.
+   * - pda_comparator layout
+     - The X and Y columns of every switch run side by side to their lanes,
+       and 3.4 to 4.0 fF from each stage's input to its output slowed the
+       extracted chain to 4.9 to 7.5 ns.
+     - Y lanes at the bottom of the channel, 2.5 to 2.8 fF. Not enough for
+       ss_cold (section 3.5).
+   * - pda_comparator
+     - Five strobed back ends with AC-coupled latch gates reset to VIN
+       failed at ss_cold, where the latch passes slowly through mid-rail and
+       its gates are reset as AZ rises 0.35 ns after the strobe.
+     - None is in the design (section 2.4).
+   * - comparator bench
+     - A trip outside the search range of -4 to +4 mV left one bound unmoved,
+       yet the bench printed a trip next to that bound and a ramp delay
+       measured from it (1.37 ns for a true 1.0 ns, ideal comparator).
+     - The bench prints no trip and no ramp delay unless both bounds moved,
+       and a known-answer test with ideal comparators covers the searches.
+   * - lag bench
+     - The lag script did not follow nested includes, so the path deck
+       repeated the loop's source block.
+     - The script follows includes recursively, and the path deck includes
+       the shared loop top. The figures did not change (6.995 ns at tt).
+   * - held-load bench
+     - The 5 mA mismatch loop stopped in its transient operating point at
+       ff_cold for some mismatch draws. Copy A compares at t = 0, so its X1,
+       X2 and X3 were held only by leakage against rshunt ahead of three
+       gain stages, and the last gmin step could not settle.
+     - The bench starts those nodes at 0.45 vdd, near where an auto-zero
+       leaves them.
    * - divider fault
      - The planted patch still named the 1 um segments after they were
        widened, so it no longer applied and the first clean-clone CI run
