@@ -485,7 +485,13 @@ signoff/records/records.toml`` at commit f58c5f2, whose comparator schematic
 still carried its wire-load estimates and a 25 fF C23). After C23 was raised
 to 30 fF the comparator resolves 1 mV in 4.53 ns at ss_cold with fast
 passives, so that case now holds the 5 ns budget too (comparator bench,
-commit 81be888).
+commit 81be888). With the bottom plates released by CP the comparator
+bench was run again at three of the crossings (``signoff sim
+signoff/records/records.toml comparator``, schematic, commit e422136). It
+resolved within 3.94 ns at ss_cold with fast passives, 2.63 ns at fast MOS
+hot at 1.08 V and 2.45 ns at ss_hot with the passive corners reversed,
+with correct decisions and trips of -0.39, -0.37 and -0.29 mV. Its supply
+was 30.2 uA at fast MOS hot at 1.08 V, where no row applies.
 
 .. list-table::
    :header-rows: 1

@@ -1,42 +1,16 @@
 # ==============================================================================
 # comparator_search_tests.tcl : comparator bench searches, ideal comparator
 # ==============================================================================
-# Sourced by run_tests.tcl, which supplies record, within and scratch. The
+# Sourced by run_tests.tcl, which supplies record, within, bench_deck and
+# ngspice_log. The
 # comparator deck runs with its includes replaced by tests/cases/
 # comparator_ideal.inc, whose trip and delay are set per run.
-
-proc comparator_deck {include settings} {
-    global root
-    set channel [open [file join $root benches comparator.sp] r]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set out [list [lindex $lines 0] ".param vdd=1.2" ".include $include" ".param $settings"]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include} $line]} {
-            continue
-        }
-        lappend out $line
-    }
-    return [join $out "\n"]
-}
 
 # figures printed by the deck, as a dict of lists, or an error if ngspice
 # failed or did not finish the control block
 proc comparator_run {name include settings} {
-    global scratch
-    set folder [file join $scratch comparator_$name]
-    file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [comparator_deck $include $settings]
-    puts $channel ".control\necho end of run\n.endc"
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp 2>@1} log]
-    cd $here
-    if {$status} {
-        error "ngspice failed: [string range $log end-300 end]"
-    }
+    set deck [bench_deck comparator.sp [list ".include $include" ".param $settings"]]
+    set log [ngspice_log comparator_$name "$deck\n.control\necho end of run\n.endc"]
     if {![regexp -line {^end of run$} $log]} {
         error "ngspice stopped early: [string range $log end-300 end]"
     }

@@ -1,42 +1,16 @@
 # ==============================================================================
 # offset_search_tests.tcl : trip search of the offset bench, ideal comparators
 # ==============================================================================
-# Sourced by run_tests.tcl, which supplies record, within and scratch. The
+# Sourced by run_tests.tcl, which supplies record, within, bench_deck and
+# ngspice_log. The
 # offset deck runs with its circuits replaced by the ideal comparators of
 # tests/cases/offset_ideal.inc, whose offsets are known.
 
-proc offset_deck {tag1 tag2} {
-    global root
-    set channel [open [file join $root benches offset.sp] r]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set out [list [lindex $lines 0] ".param vdd=1.2" \
-        ".include [file join $root tests cases offset_ideal.inc]" \
-        ".param tag1=$tag1 tag2=$tag2"]
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include} $line]} {
-            continue
-        }
-        lappend out $line
-    }
-    return [join $out "\n"]
-}
-
 # figures printed by the deck, as a dict, or an error if ngspice failed
 proc offset_run {name tag1 tag2} {
-    global scratch
-    set folder [file join $scratch offset_$name]
-    file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [offset_deck $tag1 $tag2]
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp 2>@1} log]
-    cd $here
-    if {$status} {
-        error "ngspice failed: [string range $log end-300 end]"
-    }
+    global root
+    set header [list ".include [file join $root tests cases offset_ideal.inc]" ".param tag1=$tag1 tag2=$tag2"]
+    set log [ngspice_log offset_$name [bench_deck offset.sp $header]]
     set found [dict create]
     foreach line [split $log "\n"] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value] && [string is double -strict $value]} {

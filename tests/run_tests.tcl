@@ -61,6 +61,45 @@ proc fails {name pattern script} {
 }
 
 # ------------------------------------------------------------------------------
+# Benches on ideal circuits
+# ------------------------------------------------------------------------------
+
+# a bench deck with its includes replaced by the given header lines
+proc bench_deck {bench header} {
+    global root
+    set channel [open [file join $root benches $bench] r]
+    set lines [split [read $channel] "
+"]
+    close $channel
+    set out [concat [list [lindex $lines 0] ".param vdd=1.2"] $header]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include} $line]} {
+            continue
+        }
+        lappend out $line
+    }
+    return [join $out "\n"]
+}
+
+# ngspice's log of a deck run in its own scratch folder, or an error
+proc ngspice_log {name deck} {
+    global scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel $deck
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp 2>@1} log]
+    cd $here
+    if {$status} {
+        error "ngspice failed: [string range $log end-300 end]"
+    }
+    return $log
+}
+
+# ------------------------------------------------------------------------------
 # Synthetic waveforms
 # ------------------------------------------------------------------------------
 
