@@ -2,9 +2,8 @@
 # comparator_search_tests.tcl : comparator bench searches, ideal comparator
 # ==============================================================================
 # Sourced by run_tests.tcl, which supplies record, within, bench_deck and
-# ngspice_log. The
-# comparator deck runs with its includes replaced by tests/cases/
-# comparator_ideal.inc, whose trip and delay are set per run.
+# ngspice_log. The comparator deck runs with its includes replaced by
+# tests/cases/comparator_ideal.inc, whose trip and delay are set per run.
 
 # figures printed by the deck, as a dict of lists, or an error if ngspice
 # failed or did not finish the control block

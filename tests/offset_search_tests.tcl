@@ -2,9 +2,8 @@
 # offset_search_tests.tcl : trip search of the offset bench, ideal comparators
 # ==============================================================================
 # Sourced by run_tests.tcl, which supplies record, within, bench_deck and
-# ngspice_log. The
-# offset deck runs with its circuits replaced by the ideal comparators of
-# tests/cases/offset_ideal.inc, whose offsets are known.
+# ngspice_log. The offset deck runs with its circuits replaced by the ideal
+# comparators of tests/cases/offset_ideal.inc, whose offsets are known.
 
 # figures printed by the deck, as a dict, or an error if ngspice failed
 proc offset_run {name tag1 tag2} {
