@@ -615,33 +615,49 @@ every load.
 
 ``make mismatch`` runs the 5 mA loop with mismatch in every device, both
 comparator copies included, and the divider, five fixed seeds at tt, ss_hot
-and ff_cold (held-load and divider benches, schematic, commit 81be888).
+and ff_cold. The table gives the run of commit 81be888 and, for the loop,
+the run after the bottom plates were released by CP (held-load bench,
+schematic, commits e422136 for tt and ss_hot and 2a323b1 for ff_cold, whose
+comparators are the same).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Ripple (mV)
-     - Codes
+     - Ripple (mV), 81be888
+     - Codes, 81be888
+     - Ripple (mV), now
+     - Codes, now
      - Divider ratio error (%)
    * - tt
      - 7.5, 19.1, 7.6, 7.6, 7.6
      - 4, 6, 4, 4, 4
+     - 7.6, 19.0, 7.5, 19.0, 7.5
+     - 4, 6, 4, 6, 4
      - -0.048 to +0.048
    * - ss_hot
      - 1.9, 5.4, 11.4, 5.6, 1.9
      - 3, 4, 4, 4, 3
+     - 4.1, 1.9, 0.9, 4.1, 9.0
+     - 4, 3, 2, 4, 5
      - -0.048 to +0.048
    * - ff_cold
      - 18.0, no value, 16.0, 17.1, 2.7
      - 4, no value, 4, 4, 2
+     - 13.4, 17.5, 2.7, 2.7, 13.6
+     - 4, 4, 2, 2, 4
      - -0.048 to +0.048
 
-Sample 2 at ff_cold stopped in its transient operating point with 'Timestep
-too small', so it gave no figure. The cause is not found yet, and the case is
-listed in the pending list. Three of the five ss_hot samples add a code,
-which agrees with the 0.5 mV limit on the copies' difference, and one tt
-sample falls into the wider six-code cycle at 19.1 mV. The divider stays
+In the run of commit 81be888 sample 2 at ff_cold stopped in its transient
+operating point with 'Timestep too small'. Copy A is in its compare phase
+at t = 0, so its X1, X2 and X3 had no DC path but leakage, and some
+mismatch draws left no operating point. The held-load bench now starts
+those nodes near their trip, and no sample stopped since. Removing the
+eight dummies changed the order of the mismatch draws, so a sample number
+names a different draw in the two runs. The ripple stays within 20 mV in
+every sample, but 13 of the 15 samples of the later run visit more than
+three codes, two tt samples hold the wider six-code cycle, and the ss_hot
+spread agrees with the copies' difference of section 3.2. The divider stays
 within its 0.1 % design figure in every sample.
 
 6. Simulation time
