@@ -655,7 +655,7 @@ mismatch draws left no operating point. The held-load bench now starts
 those nodes near their trip, and no sample stopped since. Removing the
 eight dummies changed the order of the mismatch draws, so a sample number
 names a different draw in the two runs. The ripple stays within 20 mV in
-every sample, but 13 of the 15 samples of the later run visit more than
+every sample, but 11 of the 15 samples of the later run visit more than
 three codes, two tt samples hold the wider six-code cycle, and the ss_hot
 spread agrees with the copies' difference of section 3.2. The divider stays
 within its 0.1 % design figure in every sample.
