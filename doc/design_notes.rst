@@ -87,7 +87,7 @@ decision, and takes the worst CLK edge to midpoint of the current step. The
 sum is held to 2 ns at tt and ff_cold and 2.5 ns at the slow corners.
 
 The table gives the lag of this cut (lag bench, schematic, clean-clone CI
-run of commit 4b1b1fc).
+run of commit 9c7e764, with the bottom plates released by CP).
 
 .. list-table::
    :header-rows: 1
@@ -98,24 +98,24 @@ run of commit 4b1b1fc).
      - Lag (ns)
      - Budget (ns)
    * - tt
-     - 5.66
+     - 5.55
      - 1.45
-     - 7.11
+     - 7.00
      - 2.0
    * - ff_cold
-     - 4.52
+     - 4.62
      - 1.06
-     - 5.58
+     - 5.68
      - 2.0
    * - ss_cold
-     - 4.77
+     - 4.54
      - 1.98
-     - 6.75
+     - 6.52
      - 2.5
    * - ss_hot
-     - 5.30
-     - 1.87
-     - 7.17
+     - 5.52
+     - 1.89
+     - 7.41
      - 2.5
 
 The phase generator now turns each phase off straight through its NOR and
@@ -171,7 +171,13 @@ bench (regulation bench, schematic with the comparator's wire-load
 estimates, commit f4f03b0). The final CI run of commit 4b1b1fc, without the
 wire-load estimates and with C23 at 30 fF, stayed on the four-code triangle
 (7.9 mV at tt). At ss_cold and ss_hot, where a unit is 200 uA, the loop
-holds three codes and 2.4 and 3.2 mV in that run.
+held three codes and 2.4 and 3.2 mV in that run. In the CI run of commit
+9c7e764, with the bottom plates released by CP, the regulation bench held
+four codes and 7.8 mV at tt and 18.3 mV at ff_cold as before, three codes
+and 2.5 mV at ss_cold, but five codes and 9.8 mV at ss_hot after its step
+to 5 mA, where the held-load bench, which reaches 5 mA slowly, held three
+codes and 2.0 mV (commit e422136). The ss_hot loop thus has a second limit
+cycle too.
 
 After reset the counter climbs one code a decision until VOUT passes 0.9 V,
 and the loop lag lets it overshoot to code 16. VOUT then peaks near 1.125 V
@@ -308,7 +314,9 @@ C23 was raised to 25 fF, which brought the resolve time at ss_cold to
 The 30-sample run of the offset bench at tt (schematic, fixed seeds, clean-
 clone CI run of commit 4b1b1fc) gave offset_mv from 0.24 to 1.53 mV against
 the 3 mV row, and a difference between the copies from 0.01 to 1.49 mV with
-a sigma of 0.43 mV.
+a sigma of 0.43 mV. With the bottom plates released by CP (CI run of commit
+9c7e764) it gave 0.17 to 1.75 mV, and 0.04 to 2.43 mV with a sigma of
+0.49 mV, 17 samples over the 0.5 mV row.
 
 The limit of the offset_pair row comes from the 5 mA loop at ss_hot, where
 a unit step is smallest, run on scratch copies of the top with copy B's
@@ -459,7 +467,7 @@ capacitance by about a third.
 
 The drawn comparator of commit 2f352b8 passes DRC and LVS and draws 26.4 uA
 at tt, within 27 uA. Its decisions still miss (comparator bench on the
-extracted netlist, sign-off of a working copy of the same drawing): +1 mV is
+extracted netlist, clean-clone CI run of commit 9c7e764): +1 mV is
 decided in 4.89 ns at tt and 6.92 ns at ss_hot but -1 mV is decided wrongly
 at both, ss_cold decides neither, and ff_cold decides both, in 3.46 and
 4.53 ns. In the loop it does worse. With its extracted netlist in the
@@ -664,13 +672,13 @@ within its 0.1 % design figure in every sample.
 ==================
 
 The table gives the seconds that each bench's runs took in the clean-clone
-CI run of commit 4b1b1fc on this 8-core machine, read from the times of each
+CI run of commit 9c7e764 on this 8-core machine, read from the times of each
 run's files. The runs shared the cores, mostly one each, so a figure is an
-upper bound on that run's CPU time. The whole .ci/run took 7,832 s of user
-time and 32 s of system time, 131 CPU minutes against the budget of about
-150, and 19 minutes 43 seconds on 8 cores. It includes the build, the layout,
+upper bound on that run's CPU time. The whole .ci/run took 6,701 s of user
+time and 31 s of system time, 112 CPU minutes against the budget of about
+150, and 18 minutes 3 seconds on 8 cores. It includes the build, the layout,
 the tests, both configurations with their DRC, LVS and extraction, and both
-planted faults. On a 2-core machine it would take about 66 minutes.
+planted faults. On a 2-core machine it would take about 56 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -682,87 +690,90 @@ planted faults. On a 2-core machine it would take about 66 minutes.
      - ff_cold (s)
      - All corners (s)
    * - regulation
-     - 437
-     - 435
-     - 406
-     - 451
-     - 1729
-   * - load_step
-     - 316
-     - 299
-     - 285
-     - 343
-     - 1242
+     - 355
+     - 346
+     - 336
+     - 387
+     - 1424
    * - supply_tone
-     - 281
-     - 288
-     - 270
-     - 332
-     - 1171
+     - 256
+     - 233
+     - 229
+     - 259
+     - 977
+   * - load_step
+     - 243
+     - 227
+     - 212
+     - 274
+     - 956
    * - lag
      - 188
-     - 195
-     - 192
-     - 190
-     - 764
-   * - function
-     - 85
-     - 84
-     - 80
-     - 94
-     - 343
+     - 180
+     - 189
+     - 196
+     - 753
    * - comparator
-     - 178
-     - 174
-     - 177
-     - 179
-     - 708
+     - 165
+     - 170
+     - 170
+     - 159
+     - 664
+   * - function
+     - 70
+     - 66
+     - 70
+     - 79
+     - 285
    * - phase_generator
-     - 54
-     - 54
-     - 44
-     - 38
-     - 191
+     - 43
+     - 42
+     - 43
+     - 40
+     - 168
    * - power_array
-     - 3
      - 2
-     - 3
-     - 3
-     - 11
+     - 2
+     - 2
+     - 2
+     - 8
    * - feedback_divider
      - 1
      - 1
      - 1
      - 1
-     - 3
+     - 4
    * - az_loop
      - 1
      - 1
-     - 1
+     - 0
      - 1
      - 3
    * - quiescent
-     - 126
+     - 116
      - 
      - 
      - 
-     - 126
+     - 116
    * - offset, 30 samples
-     - 972 (37 a sample at most)
+     - 718 (29 a sample at most)
      - 
      - 
      - 
-     - 972
+     - 718
    * - comparator, extracted (pda_comparator)
-     - 126
-     - 126
-     - 127
-     - 140
-     - 519
+     - 163
+     - 163
+     - 61
+     - 163
+     - 550
 
-The runs add up to about 7783 s. The loop runs at about 120 s per simulated
+The runs add up to about 6,624 s. The loop runs at about 120 s per simulated
 microsecond at tt. The comparator bench is the largest block run, because its
-trip and ramp searches take about 35 short transients at every corner.
+trip and ramp searches take about 35 short transients at every corner. The
+extracted comparator printed no trip or ramp delay at any corner, and at
+ss_hot, where its trip search never left a bound, the bench skipped the
+rest of its runs.
 
 7. Design failures
 ==================

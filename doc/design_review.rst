@@ -162,7 +162,7 @@ sign-off configuration.
      - Per-bench windows of the architecture, one shared source include, and
        a trip search in place of the offset ramps.
      - The CPU seconds of every bench at every corner from the whole CI run
-       (design notes, section 3), built.
+       (design notes, section 6), built.
    * - R16
      - With tau_D of 20 ns and the load half-way between codes at ff_cold, the
        derivative term shifts the mean by 6.6 mV, and with the divider at its
@@ -191,8 +191,8 @@ dither rows can be taken as met over mismatch.
 
 The offset bench of this cut runs both copies in ping-pong with the phase
 generator and finds each copy's trip by a successive-approximation search.
-Its 30 samples at tt (schematic, clean-clone CI run of commit 4b1b1fc) give a
-difference between the copies with a sigma of 0.43 mV, and the 5 mA loop at
+Its 30 samples at tt (schematic, clean-clone CI run of commit 9c7e764) give a
+difference between the copies with a sigma of 0.49 mV, and the 5 mA loop at
 ss_hot held three codes with the copies 0.5 mV apart but not 0.75 mV apart.
 Case R9 and its stricter form R14 therefore still hold, and the offset_pair
 row stands open.
