@@ -375,8 +375,7 @@ VFB, and the VREF and VFB switches change state in opposite senses at that
 one edge, so the eight dummies on P and A were removed. On the schematic the
 comparator bench gave at tt a trip of -0.32 mV, resolve times of 1.72 and
 2.49 ns and 24.6 uA, and the lag bench 7.00 ns (commit 549c21d). The offset
-bench (30 samples, tt) gave offset_mv from 0.17 to 1.75 mV and a difference
-between the copies from 0.04 to 2.43 mV, sigma 0.49 mV. On the extracted
+bench's figures are in section 3.2. On the extracted
 netlist, removing every phase coupling of P, A and F moved the trip by
 0.35 mV only.
 
@@ -455,7 +454,9 @@ stage's input and output, and the trip found as above.
      - -0.67
 
 The third step was +25.4 mV at ss_cold and +8.5 mV at ss_hot with the same
-deck, because the extracted chain is too slow there. Wire capacitance from a
+deck. With every phase coupling of that netlist made equal it was still
++21.3 mV at ss_cold, so there the coupling is not the cause, and the slow
+extracted chain is the one found. Wire capacitance from a
 stage's input to its output is multiplied by the stage's gain. With 0, 1, 2
 and 3.5 fF added from each X to its Y on the schematic, the decision part of
 the comparator bench resolved +1 mV in 2.91, 3.65, 4.38 and 5.70 ns and
