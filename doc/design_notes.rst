@@ -1024,6 +1024,19 @@ its cause and its fix.
        failed at ss_cold, where the latch passes slowly through mid-rail and
        its gates are reset as AZ rises 0.35 ns after the strobe.
      - None is in the design (section 2.4).
+   * - pda_comparator layout
+     - In the regulation bench at tt the extracted comparator put the mean
+       VOUT at 0.920 to 0.922 V, and the offset bench with the real phase
+       generator gave trips of +7.4 and +3.3 mV for the two copies, against
+       -0.67 mV with ideal phases.
+     - Open. The extracted netlist stays out of the loop benches (pending
+       drawn_comparator_in_loop).
+   * - pda_comparator
+     - With the bottom plates released by CP, the regulation bench at ss_hot
+       ended its step to 5 mA in a five-code cycle of 9.8 mV, where the
+       previous cut held three codes and 3.2 mV.
+     - Open, within the pending dither_5m row. The held-load bench still
+       holds three codes at ss_hot.
    * - comparator bench
      - A trip outside the search range of -4 to +4 mV left one bound unmoved,
        yet the bench printed a trip next to that bound and a ramp delay
