@@ -9,7 +9,9 @@ CROSSED      := ss_cold_fast_passives,ss_cold_passives_reversed,ss_hot_passives_
 SWEEP        := 0.2m,0.5m,0.8m,1.1m,1.4m,1.7m,2.0m,2.3m,2.6m,2.9m,3.2m,3.5m,3.8m,4.1m,4.4m,4.7m,5.0m
 BUILD        := build
 COSIM        := $(BUILD)/cosim/wisp_ctrl_cosim.so
-RTL          := rtl/wisp_ctrl.sv rtl/wisp_ctrl_cosim.sv
+RTL          := rtl/wisp_clock_gate.sv rtl/wisp_ctrl.sv rtl/wisp_ctrl_cosim.sv
+STDCELL      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+TYPICAL_LIB  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SIGNOFF      ?= signoff
 TCLSH        ?= tclsh
 KLAYOUT      ?= klayout
@@ -30,7 +32,7 @@ lint: $(BUILD)/lint.ok
 $(BUILD)/lint.ok: $(RTL)
 	@mkdir -p $(BUILD)
 	verilator --lint-only -Wall --top-module wisp_ctrl_cosim $(RTL)
-	TMPDIR=/tmp yosys -q -p "read_slang $(RTL) --top wisp_ctrl_cosim; synth -top wisp_ctrl_cosim; stat" > $(BUILD)/synth.log
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(TYPICAL_LIB); read_slang $(RTL) --top wisp_ctrl_cosim; synth -top wisp_ctrl_cosim; stat" > $(BUILD)/synth.log
 	@touch $@
 
 cosim: $(COSIM)

@@ -1,9 +1,10 @@
 // =============================================================================
-// wisp_ctrl.sv : thermometer up/down controller for the power array
+// wisp_ctrl.sv : clock-gated thermometer up/down controller
 // =============================================================================
 
 module wisp_ctrl #(
-    parameter int UNITS = 32
+    parameter int UNITS = 32,
+    parameter int GROUP = 4
 ) (
     input  logic             clkc,
     input  logic             rst_n,
@@ -13,23 +14,52 @@ module wisp_ctrl #(
     output logic [UNITS-1:0] en
 );
 
-    logic up;
+    localparam int GROUPS = UNITS / GROUP;
+
+    logic             up;
+    logic [UNITS+1:0] padded;
+    logic [UNITS-1:0] next;
 
     // decision select
     // SEL is high after a rising CLK edge, when copy A has just latched.
     assign up = sel ? cmpa : cmpb;
 
-    // thermometer shift register
-    // One flip-flop per unit, so a decision that is still unresolved at the
-    // clock edge can move the code by one unit at most.
-    always_ff @(posedge clkc or negedge rst_n) begin
-        if (!rst_n) begin
-            en <= '0;
-        end else if (up) begin
-            en <= {en[UNITS-2:0], 1'b1};
-        end else begin
-            en <= {1'b0, en[UNITS-1:1]};
+    // thermometer shift
+    // Each flip-flop takes its lower neighbour on a step up and its upper
+    // neighbour on a step down, so a decision that two flip-flops read
+    // differently moves the code by one unit at most.
+    assign padded = {1'b0, en, 1'b1};
+    assign next   = up ? padded[UNITS-1:0] : padded[UNITS+1:2];
+
+    // group clocks
+    // A group is clocked wherever two neighbours differ from the flip-flop
+    // below it to the one above it. The pair at its top is needed for a step
+    // down at the group's top, and every pair inside it keeps a bubble moving.
+    for (genvar group = 0; group < GROUPS; group++) begin : g_group
+        localparam int LOW = group * GROUP;
+
+        logic             enable;
+        logic             gated;
+        logic [GROUP-1:0] state;
+
+        assign enable = |(padded[LOW+GROUP:LOW] ^ padded[LOW+GROUP+1:LOW+1]);
+
+        wisp_clock_gate gate (
+            .clk    (clkc),
+            .enable (enable),
+            .gated  (gated)
+        );
+
+        // The reset is asynchronous and reaches every flip-flop, gated or not.
+        always_ff @(posedge gated or negedge rst_n) begin
+            if (!rst_n) begin
+                state <= '0;
+            end else begin
+                state <= next[LOW+GROUP-1:LOW];
+            end
         end
+
+        assign en[LOW+GROUP-1:LOW] = state;
     end
 
 endmodule
