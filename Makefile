@@ -19,7 +19,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT       := $(BUILD)/layout/pda_comparator.gds
 PICTURE      := doc/pda_comparator_layout.png
 
-.PHONY: all cosim lint layout png test loop spread trace sweep mismatch crossed signoff clean
+.PHONY: all cosim lint controller layout png test loop spread trace sweep mismatch crossed signoff clean
 
 all: lint cosim layout
 
@@ -44,6 +44,10 @@ $(COSIM): $(RTL)
 	cd $(BUILD)/cosim && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $(BUILD)/cosim/.so || (cat $(BUILD)/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1)
 	mv $(BUILD)/cosim/.so $@
+
+# testbench on the loop model and the reset check, as the sign-off runs them
+controller:
+	$(TCLSH) scripts/controller_bench.tcl $(BUILD)/controller
 
 # ------------------------------------------------------------------------------
 # Comparator layout

@@ -17,6 +17,7 @@ module wisp_ctrl #(
     localparam int GROUPS = UNITS / GROUP;
 
     logic             up;
+    logic [UNITS-1:0] view;
     logic [UNITS+1:0] padded;
     logic [UNITS-1:0] next;
 
@@ -24,12 +25,18 @@ module wisp_ctrl #(
     // SEL is high after a rising CLK edge, when copy A has just latched.
     assign up = sel ? cmpa : cmpb;
 
+    // each flip-flop's view of the decision
+    // The decision fans out to every flip-flop, and an unresolved CMP can be
+    // read differently at each one. The vector names that fan-out so that a
+    // testbench can force each view apart. Synthesis merges it into one net.
+    assign view = {UNITS{up}};
+
     // thermometer shift
     // Each flip-flop takes its lower neighbour on a step up and its upper
     // neighbour on a step down, so a decision that two flip-flops read
     // differently moves the code by one unit at most.
     assign padded = {1'b0, en, 1'b1};
-    assign next   = up ? padded[UNITS-1:0] : padded[UNITS+1:2];
+    assign next   = (view & padded[UNITS-1:0]) | (~view & padded[UNITS+1:2]);
 
     // group clocks
     // A group is clocked wherever two neighbours differ from the flip-flop

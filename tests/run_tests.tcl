@@ -380,6 +380,7 @@ record figures.unknown_bench [expr {$status == 1}] "exit status $status"
 source [file join $root tests lag_tests.tcl]
 source [file join $root tests offset_search_tests.tcl]
 source [file join $root tests comparator_search_tests.tcl]
+source [file join $root tests controller_tests.tcl]
 
 # ------------------------------------------------------------------------------
 # Summary
