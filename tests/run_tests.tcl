@@ -378,6 +378,7 @@ set status [catch {exec tclsh [file join $root scripts figures.tcl] nosuchbench 
 record figures.unknown_bench [expr {$status == 1}] "exit status $status"
 
 source [file join $root tests lag_tests.tcl]
+source [file join $root tests model_tests.tcl]
 source [file join $root tests offset_search_tests.tcl]
 source [file join $root tests comparator_search_tests.tcl]
 
