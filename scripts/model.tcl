@@ -27,6 +27,9 @@ namespace eval model {
     variable period     16.667e-9
     variable phase      3e-9
     variable pathCycles 6
+
+    # The loop's step comes near the load_step bench's first one, after the
+    # same start-up and with the same 0.15 us baseline.
     variable stepCycles 15
     variable baseline   0.15e-6
     variable window     80e-9
