@@ -18,10 +18,14 @@ KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT       := $(BUILD)/layout/pda_comparator.gds
 PICTURE      := doc/pda_comparator_layout.png
+FLOW_SOURCES := rtl/wisp_clock_gate.sv rtl/wisp_ctrl.sv $(wildcard flow/*)
+ROUTED       := $(BUILD)/flow/results/ihp-sg13g2/wisp_ctrl/base
+DELAY        := $(BUILD)/controller_delay.inc
+CELLS        := $(BUILD)/controller/wisp_ctrl_cells.spice
 
-.PHONY: all cosim lint layout png test loop spread trace sweep mismatch crossed signoff clean
+.PHONY: all cosim lint flow cells layout png test loop spread trace sweep mismatch crossed signoff clean
 
-all: lint cosim layout
+all: lint cosim flow cells layout
 
 # ------------------------------------------------------------------------------
 # Controller
@@ -46,6 +50,24 @@ $(COSIM): $(RTL)
 	mv $(BUILD)/cosim/.so $@
 
 # ------------------------------------------------------------------------------
+# Controller flow and cell netlist
+# ------------------------------------------------------------------------------
+# The flow writes the routed slow CLKC to EN delay that d_cosim takes, so it
+# runs before any loop bench. The cell netlist is the quiescent bench's
+# controller.
+
+flow: $(DELAY)
+
+$(DELAY): $(FLOW_SOURCES) scripts/controller_flow.tcl
+	$(TCLSH) scripts/controller_flow.tcl flow
+
+cells: $(CELLS)
+
+$(CELLS): $(DELAY) scripts/controller_netlist.tcl
+	$(TCLSH) scripts/controller_netlist.tcl $(ROUTED)/6_final.v $(ROUTED)/6_final.spef \
+	    $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# ------------------------------------------------------------------------------
 # Comparator layout
 # ------------------------------------------------------------------------------
 
@@ -66,7 +88,7 @@ test:
 	$(TCLSH) tests/run_tests.tcl
 
 # whole loop at the typical corner, printing VOUT and the code
-loop: cosim
+loop: cosim flow
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # unit current spread of the power array, bare and ballasted
@@ -80,19 +102,19 @@ spread:
 # folder under build/records, and the design notes record what they gave.
 
 # 5 mA code trace at tt and ff_cold, in trace.txt of each run folder
-trace: cosim
+trace: cosim flow
 	$(SIGNOFF) sim $(RECORDS) loop_5m --corner tt,ff_cold --samples 0 -j 2 --out $(BUILD)/records/trace
 
 # load from 0.2 to 5 mA at ff_cold, worst ripple and codes
-sweep: cosim
+sweep: cosim flow
 	$(SIGNOFF) sim $(RECORDS) loop_5m --corner ff_cold --at iload=$(SWEEP) --samples 0 -j $(JOBS) --out $(BUILD)/records/sweep
 
 # 5 mA loop and divider ratio with mismatch, five fixed seeds
-mismatch: cosim
+mismatch: cosim flow
 	$(SIGNOFF) sim $(RECORDS) loop_5m feedback_divider --corner tt,ss_hot,ff_cold --samples 5 -j $(JOBS) --out $(BUILD)/records/mismatch
 
 # each block's shortest bench at the crossed corners
-crossed: cosim
+crossed: cosim flow
 	$(SIGNOFF) sim $(RECORDS) comparator az_loop phase_generator power_array feedback_divider function --corner $(CROSSED) -j $(JOBS) --out $(BUILD)/records/crossed
 
 signoff: all

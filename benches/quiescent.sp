@@ -1,10 +1,14 @@
 * WISP-RAIL quiescent: VIN current at no load, clock running, 1 us
 * ==============================================================================
-* quiescent.sp : VIN current at no load
+* quiescent.sp : VIN current at no load, controller as routed kit cells
 * ==============================================================================
 
 .param trelease=20n
-.include loop_top.inc
+.include regulator.inc
+
+* Written by the build from the routed controller, with a zero-volt source
+* in its own supply.
+.include ../build/controller/wisp_ctrl_cells.spice
 
 vvin vin_src 0 {vdd}
 
@@ -15,13 +19,14 @@ vvin vin_src 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-
-* XSPICE bridges drop trtol to 1 unless told otherwise
-set xtrtol=7
-save i(vvin)
+save i(vvin) i(v.xdut.xctrl.vsupply) v(xdut.clkc_b) v(xdut.en0) v(vout)
 run
 rusage traniter tranpoints accept rejected
 linearize
 let ivin = i(vvin)
-wrdata wave.txt ivin
+let ictrl = i(v.xdut.xctrl.vsupply)
+let clkc = v(xdut.clkc_b)
+let en0 = v(xdut.en0)
+let vout = v(vout)
+wrdata wave.txt ivin ictrl clkc en0 vout
 .endc

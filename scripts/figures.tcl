@@ -151,10 +151,14 @@ proc figures::supply_tone {table} {
     say vout_mean_5m [measure::mean $times [measure::column $table vout] $from [lindex $times end]]
 }
 
+# ngspice gives the supplying VIN source a negative current, and the
+# controller's sense source, which VIN feeds, a positive one.
 proc figures::quiescent {table} {
     set times [measure::column $table time]
     set from [expr {0.5 * ([lindex $times 0] + [lindex $times end])}]
-    say iq_ua [expr {-1e6 * [measure::mean $times [measure::column $table ivin] $from [lindex $times end]]}]
+    set to [lindex $times end]
+    say iq_ua [expr {-1e6 * [measure::mean $times [measure::column $table ivin] $from $to]}]
+    say controller_ua [expr {1e6 * [measure::mean $times [measure::column $table ictrl] $from $to]}]
 }
 
 # Held load: the last settled window, and the code after each decision in

@@ -101,7 +101,7 @@ proc lag::expand {lines path stack} {
         }
         set target [file normalize [file join $folder $target]]
         set name [file tail $target]
-        set leaf [expr {[file tail [file dirname $target]] eq "circuits" && $name ne "wisp_rail.spice"}]
+        set leaf [expr {[file tail [file dirname $target]] eq "circuits" && $name ni {wisp_rail.spice wisp_ctrl_cosim.spice}}]
         if {$leaf || $name eq "sg13g2_stdcell.spice"} {
             continue
         }

@@ -321,15 +321,25 @@ set found [run_figures supply_tone $folder]
 near supply_tone.vout [dict get $found tone_mv] 2.0 1e-2
 near supply_tone.vin [dict get $found vin_tone_mv] 20.0 1e-2
 
-# quiescent: ngspice gives a supplying source a negative current
+# quiescent: ngspice gives a supplying source a negative current and the
+# controller's sense source, fed from VIN, a positive one. The controller
+# draws 20 uA until 1 us and 30 uA after it, so only the second half counts.
 set folder [file join $scratch quiescent]
 set rows {}
 foreach time [grid 0 3e-6 1e-9] {
-    lappend rows [list $time [expr {-85e-6 + 40e-6 * sin(2 * $pi * 60e6 * $time)}]]
+    set ripple [expr {40e-6 * sin(2 * $pi * 60e6 * $time)}]
+    set control [expr {$time < 1e-6 ? 20e-6 : 30e-6}]
+    lappend rows [list $time [expr {-85e-6 + $ripple}] [expr {$control + 0.5 * $ripple}]]
 }
-write_wave $folder {time ivin} $rows
+write_wave $folder {time ivin ictrl} $rows
 set found [run_figures quiescent $folder]
 near quiescent.iq [dict get $found iq_ua] 85.0 1e-2
+near quiescent.controller [dict get $found controller_ua] 30.0 1e-2
+
+set folder [file join $scratch quiescent_no_controller]
+write_wave $folder {time ivin} [lmap row $rows {lrange $row 0 1}]
+set status [catch {exec tclsh [file join $root scripts figures.tcl] quiescent $folder} message]
+record quiescent.no_controller_column [expr {$status == 1 && [regexp {no column ictrl} $message]}] "exit status $status: $message"
 
 # held load: codes 12, 13, 14, 13 stepping 3 ns after each edge of a 60 MHz
 # clock, VOUT a 6 mV triangle about 0.901 V
@@ -380,6 +390,7 @@ record figures.unknown_bench [expr {$status == 1}] "exit status $status"
 source [file join $root tests lag_tests.tcl]
 source [file join $root tests offset_search_tests.tcl]
 source [file join $root tests comparator_search_tests.tcl]
+source [file join $root tests controller_tests.tcl]
 
 # ------------------------------------------------------------------------------
 # Summary

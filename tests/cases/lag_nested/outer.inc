@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include ../../../circuits/wisp_rail.spice
+.include ../../../circuits/wisp_ctrl_cosim.spice
 .include inner.inc
 
 router outer 0 1k
