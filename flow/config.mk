@@ -18,12 +18,15 @@ export SDC_FILE           = $(FLOW_DIR)wisp_ctrl.sdc
 # Corners
 # ------------------------------------------------------------------------------
 # Repair runs against both library corners, so the routed design is clean at
-# slow and fast alike and not at the typical corner alone.
+# slow and fast alike and not at the typical corner alone. The setup margin
+# keeps the comparator inputs, which settle 0.6 ns ahead of CLKC, from ending
+# within a few picoseconds of their limit.
 
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
 
 # ------------------------------------------------------------------------------
 # Floorplan and placement
