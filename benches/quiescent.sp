@@ -1,4 +1,4 @@
-* WISP-RAIL quiescent: VIN current at no load, clock running, 0.4 us
+* WISP-RAIL quiescent: VIN current at no load, clock running, 0.3 us
 * ==============================================================================
 * quiescent.sp : VIN current at no load, controller as routed kit cells
 * ==============================================================================
@@ -14,10 +14,10 @@ vvin vin_src 0 {vdd}
 
 .ic v(vout)=0.9 v(xdut.vfb)=0.45
 
-* The controller's cells make each simulated microsecond cost about 16 CPU
-* minutes. Both currents are flat from 0.1 us after the reset release, so the
-* run stops at 0.4 us and its second half is averaged.
-.tran 0.1n 0.4u
+* The controller's cells put a 1 us run at 16 CPU minutes. Both currents are
+* flat from 0.1 us on, so the run stops at 0.3 us and its second half is
+* averaged.
+.tran 0.1n 0.3u
 
 .control
 set wr_singlescale
