@@ -1,5 +1,5 @@
 # ==============================================================================
-# controller_tests.tcl : tests of the flow figures and the cell netlist
+# controller_flow_tests.tcl : tests of the flow figures and the cell netlist
 # ==============================================================================
 # Sourced by run_tests.tcl, which supplies record, near, fails and scratch.
 
