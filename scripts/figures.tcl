@@ -14,6 +14,7 @@ namespace eval figures {
     variable baseline    0.15e-6
     variable toneHz      1e6
     variable tonePeriods 2
+    variable outputCap   1.0e-9
 }
 
 proc figures::say {name value} {
@@ -153,11 +154,20 @@ proc figures::supply_tone {table} {
 
 # ngspice gives the supplying VIN source a negative current, and the
 # controller's sense source, which VIN feeds, a positive one.
+# At no load the code can sit at 0 for the whole window while the output cap
+# feeds the divider, and VIN then carries less than it does over a whole limit
+# cycle. The charge that the cap gives up in the window is therefore added
+# back, at the typical output capacitance, since the bench runs at tt alone.
 proc figures::quiescent {table} {
+    variable outputCap
     set times [measure::column $table time]
     set from [expr {0.5 * ([lindex $times 0] + [lindex $times end])}]
     set to [lindex $times end]
-    say iq_ua [expr {-1e6 * [measure::mean $times [measure::column $table ivin] $from $to]}]
+    set vout [measure::column $table vout]
+    set drawn [expr {-[measure::mean $times [measure::column $table ivin] $from $to]}]
+    set fromCap [expr {-$outputCap * ([measure::at $times $vout $to] - [measure::at $times $vout $from]) / ($to - $from)}]
+    say iq_ua [expr {1e6 * ($drawn + $fromCap)}]
+    say iq_window_ua [expr {1e6 * $drawn}]
     say controller_ua [expr {1e6 * [measure::mean $times [measure::column $table ictrl] $from $to]}]
 }
 

@@ -324,20 +324,36 @@ near supply_tone.vin [dict get $found vin_tone_mv] 20.0 1e-2
 # quiescent: ngspice gives a supplying source a negative current and the
 # controller's sense source, fed from VIN, a positive one. The controller
 # draws 20 uA until 1 us and 30 uA after it, so only the second half counts.
+# VOUT falls 10 mV/us in the counted half, so 1 nF gives back 10 uA, and
+# rises 5 mV/us in the second case, which takes 5 uA.
 set folder [file join $scratch quiescent]
 set rows {}
 foreach time [grid 0 3e-6 1e-9] {
     set ripple [expr {40e-6 * sin(2 * $pi * 60e6 * $time)}]
     set control [expr {$time < 1e-6 ? 20e-6 : 30e-6}]
-    lappend rows [list $time [expr {-85e-6 + $ripple}] [expr {$control + 0.5 * $ripple}]]
+    set vout [expr {$time < 1.5e-6 ? 0.91 : 0.91 - 1e4 * ($time - 1.5e-6)}]
+    lappend rows [list $time [expr {-85e-6 + $ripple}] [expr {$control + 0.5 * $ripple}] $vout]
 }
-write_wave $folder {time ivin ictrl} $rows
+write_wave $folder {time ivin ictrl vout} $rows
 set found [run_figures quiescent $folder]
-near quiescent.iq [dict get $found iq_ua] 85.0 1e-2
+near quiescent.iq [dict get $found iq_ua] 95.0 1e-2
+near quiescent.iq_window [dict get $found iq_window_ua] 85.0 1e-2
 near quiescent.controller [dict get $found controller_ua] 30.0 1e-2
 
+set folder [file join $scratch quiescent_rising]
+write_wave $folder {time ivin ictrl vout} [lmap row $rows {
+    lreplace $row 3 3 [expr {0.89 + 5e3 * max(0.0, [lindex $row 0] - 1.5e-6)}]
+}]
+set found [run_figures quiescent $folder]
+near quiescent.iq_rising [dict get $found iq_ua] 80.0 1e-2
+
+set folder [file join $scratch quiescent_no_vout]
+write_wave $folder {time ivin ictrl} [lmap row $rows {lrange $row 0 2}]
+set status [catch {exec tclsh [file join $root scripts figures.tcl] quiescent $folder} message]
+record quiescent.no_vout_column [expr {$status == 1 && [regexp {no column vout} $message]}] "exit status $status: $message"
+
 set folder [file join $scratch quiescent_no_controller]
-write_wave $folder {time ivin} [lmap row $rows {lrange $row 0 1}]
+write_wave $folder {time ivin vout} [lmap row $rows {list {*}[lrange $row 0 1] [lindex $row 3]}]
 set status [catch {exec tclsh [file join $root scripts figures.tcl] quiescent $folder} message]
 record quiescent.no_controller_column [expr {$status == 1 && [regexp {no column ictrl} $message]}] "exit status $status: $message"
 
