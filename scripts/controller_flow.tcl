@@ -4,7 +4,7 @@
 # ==============================================================================
 # Usage: tclsh scripts/controller_flow.tcl flow|timing
 # flow runs the stock flow into build/flow, then times the routed design and
-# writes the slow CLKC to EN delay for d_cosim. timing only times the routed
+# writes the CLKC to EN delays for d_cosim. timing only times the routed
 # design that flow left, and fails if the sources are newer.
 
 namespace eval flow {
@@ -29,11 +29,15 @@ proc flow::say {name value} {
 # ------------------------------------------------------------------------------
 
 # Lines tagged "figure CORNER NAME VALUE" in the timing run's output, as a
-# dict keyed by corner and name. Every corner must give every name.
+# dict keyed by corner and name, for the given corners only. Every one of
+# them must give every name.
 proc flow::parse_timing {text corners names} {
     set found [dict create]
     foreach line [split $text "\n"] {
         if {![regexp {^figure\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> corner name value]} {
+            continue
+        }
+        if {$corner ni $corners} {
             continue
         }
         # STA reports an unconstrained design as an infinite slack.
@@ -93,17 +97,19 @@ proc flow::timing_script {} {
     variable sdc
     set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
     set text [subst -nocommands {
-define_corners slow fast
+define_corners slow fast typical
 read_liberty -corner slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_liberty -corner typical $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_db $results/6_final.odb
 read_sdc $sdc
 set_propagated_clock [all_clocks]
 read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
+read_spef -corner typical $results/6_final.spef
 }]
     append text {
-foreach corner {slow fast} {
+foreach corner {slow fast typical} {
     set ends [find_timing_paths -to [get_ports {en[*]}] -path_delay max -corner $corner]
     set last [lindex [get_property [lindex $ends 0] points] end]
     puts "figure $corner setup_slack_ns [sta::worst_slack -max -corner $corner]"
@@ -149,6 +155,7 @@ proc flow::timing {} {
         error "OpenROAD timing failed: [string range $text end-400 end]"
     }
     set found [parse_timing $text $corners {setup_slack_ns hold_slack_ns clkc_to_en_ns cells}]
+    set typical [parse_timing $text typical clkc_to_en_ns]
 
     foreach corner $corners {
         foreach name {setup_slack_ns hold_slack_ns clkc_to_en_ns} {
@@ -158,9 +165,10 @@ proc flow::timing {} {
     say setup_slack_ns [worst $found setup_slack_ns]
     say hold_slack_ns [worst $found hold_slack_ns]
     say clkc_to_en_ns [dict get $found slow clkc_to_en_ns]
+    say clkc_to_en_ns_typical [dict get $typical typical clkc_to_en_ns]
     say cells [dict get $found slow cells]
     say route_violations [parse_drc [file join $reports 5_route_drc.rpt]]
-    return $found
+    return [dict merge $found $typical]
 }
 
 # ------------------------------------------------------------------------------
@@ -183,10 +191,13 @@ proc flow::run_flow {} {
     }
 
     set found [timing]
-    set seconds [dict get $found slow clkc_to_en_ns]
     set channel [open $delay w]
     puts $channel "* Written by scripts/controller_flow.tcl from the routed controller."
-    puts $channel [format ".param ctrl_delay=%.4gn" $seconds]
+    puts $channel "* CLKC to EN at the library corner whose supply is nearest the run's VIN."
+    foreach corner {slow typical fast} {
+        puts $channel [format ".param ctrl_delay_%s=%.4gn" $corner [dict get $found $corner clkc_to_en_ns]]
+    }
+    puts $channel ".param ctrl_delay={vdd < 1.14 ? ctrl_delay_slow : vdd > 1.26 ? ctrl_delay_fast : ctrl_delay_typical}"
     close $channel
 }
 
