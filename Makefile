@@ -51,7 +51,7 @@ $(COSIM): $(RTL)
 
 # testbench on the loop model and the reset check, as the sign-off runs them
 controller:
-	$(TCLSH) scripts/controller_bench.tcl $(BUILD)/controller
+	$(TCLSH) scripts/controller_bench.tcl $(BUILD)/controller_bench
 
 # ------------------------------------------------------------------------------
 # Controller flow and cell netlist
@@ -83,6 +83,15 @@ layout:
 
 png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/pda_comparator_png.py -rd gds=$(LAYOUT) -rd png=$(PICTURE)
+
+# Datasheet curves from the spec folder of a finished signoff run of the
+# regulator, by default the one that make signoff leaves. The script needs
+# matplotlib, which the sign-off does not.
+PLOT_PYTHON ?= python3
+PLOT_RUN    ?= $(BUILD)/signoff/wisp_rail/spec
+
+plots:
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(PLOT_RUN) doc/plots
 
 # ------------------------------------------------------------------------------
 # Tests and runs

@@ -669,7 +669,256 @@ three codes, two tt samples hold the wider six-code cycle, and the ss_hot
 spread agrees with the copies' difference of section 3.2. The divider stays
 within its 0.1 % design figure in every sample.
 
-6. Simulation time
+6. Controller
+=============
+
+6.1 Clock gating
+----------------
+
+The controller keeps its state in a 32-bit thermometer shift register, in
+eight groups of four flip-flops. Each group is clocked through a kit clock
+gate (sg13g2_lgcp_1), enabled wherever two neighbouring flip-flops differ
+from the flip-flop below the group to the one above it. A virtual 1 lies
+below flip-flop 0 and a virtual 0 above flip-flop 31. The pair at the
+group's top must be in the range, because a step down from code 4 changes
+flip-flop 3 only when it differs from flip-flop 4. A range that ends at the
+group's top flip-flop stops every step down from codes 4, 8, 12 and so on,
+and from 32 (planted fault gate_range_short). The asynchronous reset reaches
+every flip-flop, gated or not.
+
+6.2 Testbench on the loop model
+-------------------------------
+
+The controller is checked in Icarus against a real-number model of the loop
+plant, in which
+
+.. code-block:: text
+
+    C dVOUT/dt = n Iu(VOUT) - I_load - VOUT / R_div
+    Iu(VOUT)   = Iu + Gu (0.9 V - VOUT)
+
+with Iu 374.7 uA and Gu 1.247 mA/V from the power_array bench at tt. CLK
+runs at 60 MHz, CLKC pulses 0.5 ns after each edge, and the array current
+steps 0.8 ns after EN. Each comparator copy latches at its own edge on VFB
+plus tau_D times the slope of VFB over its compare window. Without that lead
+the model loop ran six to seven codes at 1 and 5 mA, as the first cut did
+when its averaging lag outweighed the lead. With tau_D of 9.6 ns it holds
+three codes at 0.2, 1 and 5 mA with mean VOUT of 0.8997 to 0.9006 V. Every
+decision is compared bit by bit with a plain shift register, so the clock
+gates never change the state. The cases are given in the table below, with
+their results from the testbench run at commit 02defb9 (3,919 decisions).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 60 25
+
+   * - Case
+     - Sequence
+     - Result
+   * - reset
+     - held with the clock running, released, asserted again between CLKC
+       pulses
+     - 0 failures
+   * - runs
+     - saturates at 0, climbs one unit a step to 32, saturates, falls to 0
+     - 0 failures
+   * - select
+     - copy A up and copy B down for 16 steps, then swapped, then 400 random
+       steps of both copies
+     - 0 failures
+   * - regulation
+     - 0.2, 1 and 5 mA, mean VOUT 0.9006, 0.9005 and 0.8997 V, three codes
+       each
+     - 0 failures
+   * - split decisions
+     - each flip-flop's view of the decision resolved at random within 1 mV
+       of the trip, at 1 and 5 mA (288 split decisions)
+     - 0 failures, four codes
+   * - bubble
+     - the state 1110 1 planted at 1 mA, and a bubble nine flip-flops below
+       the top at 5 mA
+     - 0 failures
+
+The decision reaches each flip-flop through a named vector (view) that
+synthesis merges into one net, and the testbench forces its bits apart. Over
+the 288 split decisions the code never moved by more than one unit, and the
+cycle widened from three to four codes (VOUT 0.893 to 0.906 V at 1 mA). A
+bubble in a shift register keeps its distance from the code's top. It does
+not upset regulation, because the array current depends only on the number
+of units on, and it leaves once the code falls below it. The state 1110 1 of
+design review R13 fell below code 4 within 16 decisions and regulated at
+0.9005 V. A gate enabled only at the code's edge locked at 10101 in the same
+testbench (scratch copy).
+
+6.3 Reset
+---------
+
+The reset check releases reset on the RTL and on the netlist of kit cells,
+synthesised from the same sources with the kit's typical Liberty and
+simulated with the kit's Verilog models. No output bit was unknown after
+release in either view. The check gives reset a single CLKC pulse before its
+release, because several pulses would fill a group without reset with known
+bits from its neighbours and hide the fault. A reset taken at the gated
+clock (planted fault reset_through_gate) gives 32 unknown bits on the
+netlist and none on the RTL, whose latch model turns an unknown enable into
+a clock edge, so the netlist run carries the row. Icarus does not take the
+kit cells' specify blocks, so the netlist is compiled with ``-gno-specify``
+and its cells have zero delay.
+
+6.4 Flow
+--------
+
+The controller goes through the kit's stock OpenROAD flow at the slow and
+fast library corners (configuration and constraints in flow/).
+``make`` runs it through scripts/controller_flow.tcl, which writes the routed
+slow CLKC-to-EN delay for d_cosim into the build. The controller_flow bench
+times the routed design again in OpenSTA at both corners with the 5 %
+derate and reads the router's last report. It does not run the flow a
+second time, and it fails if a source is newer than the routed design. The
+flow's own finish report mixes the corners and rounds to 10 ps, so it is not
+used.
+
+The constraints come from the timing of the phase generator at ss_cold
+(phase_generator bench, schematic). CMPA and CMPB settle at the end of their
+compare phase and are held 0.1 ns later, and CLKC comes 0.71 ns after that
+edge, so the comparator outputs are constrained to settle 0.6 ns before the
+CLKC that takes them. SEL settles 0.89 ns ahead of CLKC and is constrained to
+0.85 ns. The earliest change of any input is 7.4 ns after a CLKC edge. EN must
+follow CLKC within 1 ns at the slow corner (an output delay of the period
+less 1 ns). RST_N is a false path. At tt the comparators settle only 0.39 ns
+ahead of CLKC, which is not timed, because one set of constraints serves both
+library corners.
+
+6.5 Quiescent current
+---------------------
+
+The quiescent bench runs the routed controller as kit cells at transistor
+level, with each net's routed capacitance lumped on it, in place of the
+d_cosim instance. The netlist comes from scripts/controller_netlist.tcl,
+which reads each cell's port order from the kit's SPICE library and puts a
+zero-volt source in the controller's own supply. The run covers 0.3 us at tt
+with no load and the clock running, and its second half is averaged. Both
+currents are flat from 0.1 us on, and a 1 us run gave 106.1 and 36.1 uA
+against 104.3 and 36.3 uA for the short one (working copy of the flow
+branch). At no load the code can stay at 0 through the whole window while
+the output cap feeds the divider, so the VIN current in the window lacks the
+divider's 10 uA that the array supplies over a whole limit cycle. The figure
+therefore adds back the charge that the output cap gives up in the window,
+at the typical 1 nF.
+
+7. Loop model
+=============
+
+7.1 Equations and fits
+----------------------
+
+The model predicts the droop of VOUT for a load step dI as
+
+.. code-block:: text
+
+    droop = dI L / (C f) + dI^2 / (2 C f Iu)
+    Iu(V) = Iu0 + S (0.9 V - V)
+
+with Iu taken at the VOUT of the droop's own peak. The command bench
+``model`` fits every parameter from block runs at the corner, runs one load
+step of the whole loop at the same phase, and evaluates the SystemVerilog
+model in Icarus. The fits are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Figure
+     - Block run
+   * - C
+     - AC capacitance on VOUT at 10 MHz with the output capacitor, the
+       divider and the array
+   * - Iu0, S
+     - current gained per code between the codes of 1 and 2 mA, from a DC
+       grid of the array over VOUT and code, and its slope against VOUT
+   * - f
+     - counted from the clock in the path run
+   * - L
+     - the top with VOUT forced along the open-loop droop of the step,
+       resting 2 mV above the level at which the first copy counts up; the
+       time from the load edge's midpoint to the first array step, times f,
+       less half a decision, because a staircase of one code a decision
+       delivers the charge of a ramp that starts half a decision earlier
+
+The load edge starts 3 ns after a rising CLK edge, just after copy A decides.
+Copy B decides next but still sees VOUT from before the edge, because the
+comparator's delay is 4.5 ns or more, so the second decision is the first to
+see the step at every corner. This is the case of design review R4, a step
+just after a decision.
+
+7.2 Results
+-----------
+
+The table gives the fits and the droop at each corner from the model bench
+on the schematic (commit 1792258, one run a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C (nF)
+     - L (decisions)
+     - Iu0 (uA)
+     - S (uA/mV)
+     - Model droop (mV)
+     - Transistor droop (mV)
+     - Error (%)
+   * - tt
+     - 1.002
+     - 0.694
+     - 374.1
+     - 1.245
+     - 16.31
+     - 30.17
+     - 45.9
+   * - ss_cold
+     - 0.902
+     - 0.759
+     - 203.5
+     - 1.127
+     - 26.78
+     - 25.94
+     - 3.3
+   * - ss_hot
+     - 0.902
+     - 0.748
+     - 196.5
+     - 1.088
+     - 27.31
+     - 24.62
+     - 10.9
+   * - ff_cold
+     - 0.902
+     - 0.654
+     - 595.6
+     - 1.416
+     - 13.56
+     - 14.28
+     - 5.0
+
+f was 120.004 MHz at every corner. The model misses at tt. There the 1 mA
+loop runs a triangle over codes 0 to 6 (VOUT 0.888 to 0.921 V, a period of
+about 100 ns), from the loop lag of section 2.2. At the step the counter is
+at code 3 heading down with VOUT 15.9 mV above its mean. It counts down to
+code 1 and turns at the third decision, and VOUT falls 46 mV from the step
+to its peak, a droop of 30.2 mV below the mean. The equation holds for a
+loop at rest. The same charge arithmetic with the counter's path (3, 2, 1,
+then up one code a decision on 394 uA units) gives a fall of about 45 mV, a
+hand estimate, so the fits stand and the difference is the loop's state at
+the step. The row stays pending until the 1 mA loop at tt holds three codes.
+
+The efficiency at 5 mA is the load over the load plus the quiescent currents
+of the blocks at that corner: the phase generator, both comparators and the
+kit buffers from the path run, the divider from the capacitance run, and the
+array drivers at the 5 mA code from a run that toggles one unit on every
+decision.
+
+8. Simulation time
 ==================
 
 The table gives the seconds that each bench's runs took in the clean-clone
@@ -776,7 +1025,7 @@ extracted comparator printed no trip or ramp delay at any corner, and at
 ss_hot, where its trip search never left a bound, the bench skipped the
 rest of its runs.
 
-7. Design failures
+9. Design failures
 ==================
 
 Each failure met while building the first cut and this one is listed with
@@ -1061,3 +1310,58 @@ its cause and its fix.
        failed on the fault check.
      - The patch was rewritten against the 3 um segments and checked to move
        function_typical to 1.050 V on a patched copy.
+   * - controller flow
+     - The first route left one Metal3 spacing violation between the CLKC
+       pin and a via stack of the supply ring at the die's right edge, and
+       the router spent 370 CPU seconds on it.
+     - The pins are placed on the top and bottom edges only.
+   * - controller flow
+     - The platform's supply ring did not fit a small core margin
+       (PDN-0351), and Metal5 straps failed (PDN-0179) because Metal5 runs
+       parallel to the rails.
+     - An own grid of Metal1 rails and Metal4 straps without a ring, with a
+       2 um margin.
+   * - controller flow
+     - With the tree from clock-tree synthesis, CLKC to EN was 1.35 ns at
+       the slow corner (slack -0.40 ns): four buffers (about 0.64 ns) ahead
+       of each flip-flop and a port buffer on EN.
+     - Every clock buffer but the root is removed after clock-tree
+       synthesis, since both clock fan-outs are within 8, the ports are left
+       unbuffered, and the core is packed at 60 %.
+   * - controller flow
+     - With no clock tree at all the comparator inputs missed setup by
+       0.18 ns, because they pass a mux and a fan-out tree of 32 before a
+       second mux, and with sg13g2_buf_1 driving CLKC, EN was 20 to 90 ps
+       late from the slow clock edge.
+     - The root clock buffer is kept (about 0.2 ns more clock latency), the
+       top drives CLKC through sg13g2_buf_4, and repair works to a 50 ps
+       setup margin.
+   * - quiescent bench
+     - At no load the code stayed at 0 through the whole window while the
+       output cap fed the divider, so the VIN current lacked the divider's
+       10 uA (103.2 uA in the window against 113.2 uA with the cap's charge
+       counted, quiescent bench at tt, working copy of commit 3986996).
+     - The figure adds back the charge that the output cap gives up in the
+       window.
+   * - model bench
+     - With the load edge starting at the CLK edge, copy B's first decision
+       came 8.3 ns into the edge and sat on its trip, so L jumped by a whole
+       decision for a millivolt of rest level (0.06 to 1.05 at tt, and 0.11
+       to 1.11 at ss_hot for a 0.7 mV change of the found trip).
+     - The load edge starts 3 ns after a rising CLK edge, so the second
+       decision is the first to see the step at every corner.
+   * - model bench
+     - In the first cycles after the start the comparators counted up with
+       VOUT at 0.9016 V at tt, which moved the code before the latency ramp.
+     - The forced VOUT starts at 0.910 V and moves to its rest between 40
+       and 70 ns, and each run refuses an array current that moves in the
+       two periods before its ramp or step.
+   * - loop with the routed controller
+     - With the routed slow CLKC to EN delay (0.92 ns) in d_cosim at every
+       corner, the 5 mA loop at ff_cold ran six codes and 34.4 mV, where the
+       fast library corner, whose supply and temperature are those of
+       ff_cold, gives 0.39 ns.
+     - d_cosim takes the delay of the library corner whose supply is
+       nearest the run's VIN (slow 0.92, typical 0.59 and fast 0.39 ns), and
+       ff_cold gives 16.2 mV over four codes. At tt the typical delay put the
+       loop into its eight-code cycle (37.0 mV), which stays open.

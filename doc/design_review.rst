@@ -69,8 +69,10 @@ sign-off configuration.
        and the step phase, and is outside 15 % at ss_hot.
      - serious
      - The model is compared at one fixed step phase, with L and Iu fitted
-       from block runs at that phase.
-     - model (droop_error_pct), not built.
+       from block runs at that phase, Iu at the VOUT of the droop's peak.
+     - model (droop_error_pct, row model_droop) at every corner, built. It
+       agrees at the slow corners and ff_cold and misses at tt, where the
+       1 mA loop runs a seven-code cycle (design notes, section 7).
    * - R6
      - In the trough of the 20 mV tone the array gives 4.86 mA and the code
        pins at 32, which puts 1.4 to 3 mV of 1 MHz on VOUT.
@@ -92,7 +94,10 @@ sign-off configuration.
      - moderate
      - The state is a thermometer shift register, so a split decision moves
        the code by one unit at most.
-     - controller_bench with randomly resolved decisions, not built.
+     - controller_bench (failures, row controller_bench): each flip-flop's
+       view of the decision resolved at random within 1 mV of the trip at 1
+       and 5 mA, with the clock gates in place, built (design notes,
+       section 6.2).
    * - R9
      - Opposite offsets in the two copies (+3 mV and -3 mV, each inside its
        row) put their thresholds 12 mV apart at VOUT. At ff_cold and 5 mA the
@@ -111,10 +116,12 @@ sign-off configuration.
        alone draw about 100 uA at 120 MHz, against the 30 uA left of the
        120 uA limit.
      - serious
-     - The controller's current at 120 MHz CLKC, from the flow's power
-       report, is added to iq_ua and efficiency_pct with a budget of 30 uA,
-       which needs the clock gated to the flip-flops near the code's edge.
-     - controller_flow power report, not built.
+     - The flip-flops are clocked in eight groups of four through kit clock
+       gates, and the routed controller runs as kit cells at transistor
+       level in the quiescent bench, with a budget of 35 uA of the 120 uA.
+     - quiescent (iq_ua, row quiescent, and controller_ua, row
+       controller_supply) at tt, built (design notes, section 6.5). The
+       model's efficiency_pct leaves the controller out.
    * - R11
      - SEL changes after each CLK edge and CLKC takes the decision about
        1 ns later. An unconstrained flow can pass with a SEL path that in
@@ -122,9 +129,11 @@ sign-off configuration.
        and every step acts half a cycle late.
      - serious
      - cmpa, cmpb and sel are constrained to their worst arrival against
-       CLKC, clkc to en is held to 1.5 ns, the CLKC pulse width is checked,
-       and d_cosim runs with the routed slow delays.
-     - controller_flow, not built.
+       CLKC, and CLKC to EN is held to 1 ns at the slow corner. d_cosim runs
+       with the routed CLKC to EN delay of the library corner whose supply
+       is nearest the run's VIN.
+     - controller_flow (setup_slack_ns, hold_slack_ns, route_violations),
+       built (design notes, section 6.4).
    * - R12
      - At tt and 5 mA the array current moves about 1.3 ns after the edge,
        and a chain that saturates at the limit cycle's few mV needs about
@@ -143,8 +152,10 @@ sign-off configuration.
        split decision, and VOUT rises to about 1.0 V until reset.
      - serious
      - A group's gate is enabled wherever two neighbouring flip-flops differ,
-       from the one below the group to its top one.
-     - controller_bench with the split-decision and bubble cases, not built.
+       from the one below the group to the one above it. The pair at the
+       group's top is needed for a step down from codes 4, 8, 12 and so on.
+     - controller_bench with the split-decision and bubble cases, and the
+       planted fault gate_range_short, built (design notes, section 6).
    * - R14
      - The limit on the difference between the copies was to be found at
        ff_cold, where a step is 2.76 mV at VFB. At ss_hot a step is 0.82 mV
@@ -162,7 +173,7 @@ sign-off configuration.
      - Per-bench windows of the architecture, one shared source include, and
        a trip search in place of the offset ramps.
      - The CPU seconds of every bench at every corner from the whole CI run
-       (design notes, section 6), built.
+       (design notes, section 8), built.
    * - R16
      - With tau_D of 20 ns and the load half-way between codes at ff_cold, the
        derivative term shifts the mean by 6.6 mV, and with the divider at its

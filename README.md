@@ -1,6 +1,6 @@
 # WISP-RAIL
 
-WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface chip, built on IHP SG13G2. It regulates 0.9 V from a 1.08 to 1.32 V input for loads of 0.2 to 5 mA, from -40 to 125 C. Two copies of a switched-capacitor proportional-differential-and-averaging (PDA) comparator decide in ping-pong on a 60 MHz clock, so the loop gets a decision every half cycle. A thermometer up/down controller in SystemVerilog steps one unit of a 32-unit ballasted sg13_lv PMOS array on every decision. An rppd divider feeds VOUT back at half scale, and 1 nF of cap_cmim holds the rail.
+WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface chip, built on IHP SG13G2. It regulates 0.9 V from a 1.08 to 1.32 V input for loads of 0.2 to 5 mA, from -40 to 125 C. Two copies of a switched-capacitor proportional-differential-and-averaging (PDA) comparator decide in ping-pong on a 60 MHz clock, so the loop gets a decision every half cycle. A thermometer up/down controller in SystemVerilog, clocked in eight groups of four flip-flops through kit clock gates, steps one unit of a 32-unit ballasted sg13_lv PMOS array on every decision. An rppd divider feeds VOUT back at half scale, and 1 nF of cap_cmim holds the rail.
 
 ```
  VIN ──────────────┬─────────────────────────────────────────┐
@@ -8,7 +8,7 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
              │ CLKC, SEL                               ▼       │
  VREF ───────┼─────────────────────────► pda_comparator A, B ◄── VFB, VOUT
              ▼                                   │ CMPA, CMPB
- RST_N ─► wisp_ctrl (SystemVerilog, d_cosim) ◄───┘
+ RST_N ─► wisp_ctrl (8 clock-gated groups) ◄─────┘
              │ EN[31:0]
              ▼
           power_array (32 x driver, PMOS, rppd ballast) ─► VOUT ─┬─ feedback_divider ─► VFB
@@ -69,15 +69,18 @@ The IP has these pins.
 
 ## 3 Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys with read_slang, KLayout, tclsh, make and g++, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog (`iverilog`, `vvp`), Yosys with read_slang, OpenROAD with OpenSTA, KLayout, tclsh, make and g++, OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots` also needs Python with matplotlib, which nothing else uses. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Lints and synthesises the controller, builds its co-simulation library with `ngspice vlnggen`, and draws the comparator into `build/layout/` |
+| `make` | Lints and synthesises the controller, builds its co-simulation library with `ngspice vlnggen`, runs the controller through the OpenROAD flow and writes its routed delays and its transistor-level netlist into `build/`, and draws the comparator into `build/layout/` |
+| `make flow`, `make cells` | The controller's flow alone, and its netlist of kit cells for the quiescent bench |
+| `make controller` | Runs the controller's testbench on the loop model and its reset check in Icarus, as the sign-off does |
 | `make test` | Runs the project's own tests and prints `N passed, N failed` |
 | `make loop` | Runs the whole loop at the typical corner for 2 us at 1 mA and prints the mean VOUT and code |
 | `make spread` | Runs the power array alone at ss_hot, ss_cold and ff_cold and prints the unit currents |
 | `make png` | Redraws `doc/pda_comparator_layout.png` from the comparator's layout |
+| `make plots` | Redraws the datasheet's curves in `doc/plots/` from a finished `signoff run` of `signoff/wisp_rail.toml` (`PLOT_RUN` names another run's spec folder) |
 | `make trace` | Runs the loop at 5 mA at tt and ff_cold and writes the code after each decision to `trace.txt` |
 | `make sweep` | Sweeps the held load from 0.2 to 5 mA at ff_cold and records ripple and codes at each load |
 | `make mismatch` | Runs the 5 mA loop and the divider with mismatch, five fixed seeds at tt, ss_hot and ff_cold |
@@ -92,11 +95,14 @@ CI runs `.ci/run`, which installs its packages, builds everything, runs `make te
 
 | Path | Contents |
 |---|---|
-| `circuits/` | One hand-written SPICE subcircuit per block, and the top `wisp_rail.spice` with the controller's d_cosim instance |
+| `circuits/` | One hand-written SPICE subcircuit per block, the top `wisp_rail.spice`, and the controller's d_cosim instance with its bridges |
 | `layout/` | The comparator's KLayout script, which places the kit's PCells and draws its own wires, and the script of its picture |
-| `rtl/` | The controller and its co-simulation wrapper |
+| `rtl/` | The controller, its clock gate and its co-simulation wrapper |
+| `verify/` | The controller's testbench on the loop model and its reset check |
+| `model/` | The real-number SystemVerilog loop model: the loop plant, and the droop and efficiency equations |
+| `flow/` | The controller's OpenROAD flow configuration and constraints |
 | `benches/` | ngspice decks, one per bench of the sign-off configuration |
-| `scripts/` | Tcl measurements that turn a deck's waveform table into figures, and the loop lag bench |
+| `scripts/` | Tcl measurements that turn a deck's waveform table into figures, the loop lag and model benches, the controller's flow, testbench and netlist scripts, and the datasheet's plot script |
 | `signoff/` | The sign-off configurations of the regulator and the drawn comparator, the locked limits, the pending list, and the recorded runs' configuration |
 | `tests/` | Known-answer tests of the measurements, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | Design notes with the failures met, the design review table, and the comparator's layout picture |
+| `doc/` | The datasheet with its curves, design notes with the failures met, the design review table, and the comparator's layout picture |
