@@ -3,8 +3,9 @@
 // =============================================================================
 
 module wisp_ctrl #(
-    parameter int UNITS = 32,
-    parameter int GROUP = 4
+    parameter int UNITS   = 32,
+    parameter int GROUP   = 4,
+    parameter int SECTION = 8
 ) (
     input  logic             clkc,
     input  logic             rst_n,
@@ -14,12 +15,16 @@ module wisp_ctrl #(
     output logic [UNITS-1:0] en
 );
 
-    localparam int GROUPS = UNITS / GROUP;
+    localparam int GROUPS   = UNITS / GROUP;
+    localparam int SECTIONS = UNITS / SECTION;
+    localparam int MEMBERS  = SECTION / GROUP;
 
-    logic             up;
-    logic [UNITS-1:0] view;
-    logic [UNITS+1:0] padded;
-    logic [UNITS-1:0] next;
+    logic                up;
+    logic [UNITS-1:0]    view;
+    logic [UNITS+1:0]    padded;
+    logic [UNITS-1:0]    next;
+    logic [GROUPS-1:0]   wanted;
+    logic [SECTIONS-1:0] section_clock;
 
     // decision select
     // SEL is high after a rising CLK edge, when copy A has just latched.
@@ -38,6 +43,21 @@ module wisp_ctrl #(
     assign padded = {1'b0, en, 1'b1};
     assign next   = (view & padded[UNITS-1:0]) | (~view & padded[UNITS+1:2]);
 
+    // section clocks
+    // CLKC reaches only the section gates, and a section gate passes the
+    // clock on to its group gates wherever one of them is enabled. Both
+    // levels close their latches at the same rising edge of CLKC. A group
+    // gate's latch stays open through a cycle in which its section is off,
+    // while its output is held low, so each group clock is exactly that of
+    // a single gate on CLKC.
+    for (genvar section = 0; section < SECTIONS; section++) begin : g_section
+        wisp_clock_gate gate (
+            .clk    (clkc),
+            .enable (|wanted[section*MEMBERS +: MEMBERS]),
+            .gated  (section_clock[section])
+        );
+    end
+
     // group clocks
     // A group is clocked wherever two neighbours differ from the flip-flop
     // below it to the one above it. The pair at its top is needed for a step
@@ -45,15 +65,14 @@ module wisp_ctrl #(
     for (genvar group = 0; group < GROUPS; group++) begin : g_group
         localparam int LOW = group * GROUP;
 
-        logic             enable;
         logic             gated;
         logic [GROUP-1:0] state;
 
-        assign enable = |(padded[LOW+GROUP:LOW] ^ padded[LOW+GROUP+1:LOW+1]);
+        assign wanted[group] = |(padded[LOW+GROUP:LOW] ^ padded[LOW+GROUP+1:LOW+1]);
 
         wisp_clock_gate gate (
-            .clk    (clkc),
-            .enable (enable),
+            .clk    (section_clock[group/MEMBERS]),
+            .enable (wanted[group]),
             .gated  (gated)
         );
 
