@@ -26,8 +26,8 @@ xcwref VREF VSS cparasitic c=8f             ; wire-load estimate, both copies
 * Controller
 * ------------------------------------------------------------------------------
 * Kit buffers give the comparators and the phase generator a real gate load.
-* CLKC takes a buf_4, because it drives the controller's eight clock gates
-* and EN must follow CLKC within 1 ns.
+* CLKC takes a buf_4, because it drives the controller's four section clock
+* gates and EN must follow CLKC within 1 ns.
 xbufa  CMPA_B  CMPA  VIN VSS sg13g2_buf_1
 xbufb  CMPB_B  CMPB  VIN VSS sg13g2_buf_1
 xbufs  SEL_B   SEL   VIN VSS sg13g2_buf_1
