@@ -686,6 +686,24 @@ group's top flip-flop stops every step down from codes 4, 8, 12 and so on,
 and from 32 (planted fault gate_range_short). The asynchronous reset reaches
 every flip-flop, gated or not.
 
+CLKC reaches only four section gates, one for each quarter of the register,
+and each passes the clock on to its two group gates wherever one of them is
+enabled. Both levels close their latches at the same rising edge of CLKC. A
+group gate whose section is off keeps its latch open through that cycle
+with its output held low, so each group clock is exactly that of a single
+gate on CLKC. With one level of gates the eight group gates drew about
+18 uA of the controller's 36.3 uA at tt (quiescent bench, working copy of
+commit f914f24). The second level takes the controller to 24.8 uA. Quarters
+were chosen over halves for their timing. With halves and the root clock
+buffer kept, CLKC to EN was 1.114 ns at the slow corner (root buffer
+0.14 ns, section gate 0.26 ns, group gate 0.26 ns, flip-flop 0.43 ns).
+Without the root buffer, halves met it with 12 ps of setup slack, because
+each section gate drove four group gates (28 fF), and drew 27.4 uA. Quarters
+drive two group gates each (13 fF) and give 0.905 ns with 88 ps of slack.
+Their longer CLKC wire to four section gates is charged by the top's buffer,
+outside the controller's figure, so the whole IP's current is the same for
+both within 0.2 uA.
+
 6.2 Testbench on the loop model
 -------------------------------
 
@@ -788,6 +806,37 @@ follow CLKC within 1 ns at the slow corner (an output delay of the period
 less 1 ns). RST_N is a false path. At tt the comparators settle only 0.39 ns
 ahead of CLKC, which is not timed, because one set of constraints serves both
 library corners.
+
+The routed controller has 122 cells on a 73 x 73 um die. The table gives its
+timing from the controller_flow bench's run of OpenSTA on the routed design
+with the 5 % derate (commit 8f11b88). The typical corner is timed for the
+CLKC to EN delay alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Library corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - CLKC to EN (ns)
+   * - slow (1.08 V, 125 C)
+     - +0.088
+     - +0.469
+     - 0.905
+   * - fast (1.32 V, -40 C)
+     - +0.390
+     - +0.197
+     - 0.385
+   * - typical (1.20 V, 25 C)
+     -
+     -
+     - 0.581
+
+The router left no violation. d_cosim takes the CLKC to EN delay of the
+library corner whose supply is nearest the run's VIN, so the slow delay at
+ss_cold and ss_hot, the fast one at ff_cold and the typical one at tt. A
+single slow delay at every corner put the 5 mA loop at ff_cold into a
+six-code cycle (section 9).
 
 6.5 Quiescent current
 ---------------------
@@ -1335,7 +1384,8 @@ its cause and its fix.
        late from the slow clock edge.
      - The root clock buffer is kept (about 0.2 ns more clock latency), the
        top drives CLKC through sg13g2_buf_4, and repair works to a 50 ps
-       setup margin.
+       setup margin. The root buffer was later removed, when the section
+       gates took its place (section 6.1).
    * - quiescent bench
      - At no load the code stayed at 0 through the whole window while the
        output cap fed the divider, so the VIN current lacked the divider's
