@@ -50,7 +50,8 @@ The blocks are listed in the table below.
        inputs, CLKC edge pulser and SEL
    * - wisp_ctrl
      - 32-bit thermometer shift register, 8 groups of 4 flip-flops behind
-       sg13g2_lgcp_1 clock gates, asynchronous reset
+       sg13g2_lgcp_1 clock gates under four section gates, asynchronous
+       reset
    * - power_array
      - 32 units, each an inverter driver, an sg13_lv PMOS switch and an rppd
        ballast
@@ -138,15 +139,126 @@ capacitance is at its lowest at both process extremes.
      - low
      - low
 
-The load must stay within 0.2 to 5 mA. Below 0.2 mA the divider and the
-load together no longer discharge VOUT fast enough after a start-up
-overshoot (section 6), and above 5 mA the array has too little margin at
-ss_hot in the trough of a supply tone.
+The load must stay within 0.2 to 5 mA, the range over which every figure
+below was simulated. The array is sized for 5 mA plus two units at ss_hot in
+the trough of a 20 mV supply tone.
 
 4. Electrical characteristics
 =============================
 
-ELECTRICAL_TABLE
+The table gives each figure at the four corners with its limit. Every
+figure comes from the clean-clone CI run of commit 00db7da (``signoff run``
+of the regulator's configuration), from the schematic of every block with
+the routed controller's delays in its co-simulation, except the quiescent
+current, which runs the routed controller as kit cells at transistor level.
+A figure that misses its limit is marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Mean VOUT at 0.2 mA (V)
+     - 0.885 to 0.915
+     - 0.9032
+     - 0.9061
+     - 0.9049
+     - 0.9052
+   * - Mean VOUT at 1 mA (V)
+     - 0.885 to 0.915
+     - 0.9021
+     - 0.9040
+     - 0.9038
+     - 0.9012
+   * - Mean VOUT at 5 mA (V)
+     - 0.885 to 0.915
+     - 0.9018
+     - 0.9039
+     - 0.9049
+     - 0.9032
+   * - Ripple at 5 mA, peak to peak (mV)
+     - 20 at most
+     - 37.0 *
+     - 9.3
+     - 8.3
+     - 16.2
+   * - Codes visited at 5 mA
+     - 3 at most
+     - 8 *
+     - 5 *
+     - 5 *
+     - 4 *
+   * - Start-up, reset release to settled at 0.2 mA (us)
+     - 5 at most
+     - 1.35
+     - 0.88
+     - 0.88
+     - 1.44
+   * - Droop, 1 to 2 mA in 10 ns, worst of four phases (mV)
+     - 80 at most
+     - 37.7
+     - 31.3
+     - 35.6
+     - 19.6
+   * - Recovery to within 15 mV (us)
+     - 0.5 at most
+     - 0.547 *
+     - 0.082
+     - 0.231
+     - 0.505 *
+   * - 1 MHz on VOUT for 20 mV at 1 MHz on VIN, 5 mA (mV)
+     - 6 at most
+     - 1.80
+     - 3.25
+     - 1.59
+     - 1.15
+   * - Comparator offset after auto-zero, 30 mismatch samples (mV)
+     - 3 at most
+     - 1.75 worst
+     -
+     -
+     -
+   * - Quiescent current, no load, clock running (uA)
+     - 120 at most
+     - 106.7
+     -
+     -
+     -
+   * - Controller's share of it (uA)
+     - 35 at most
+     - 24.8
+     -
+     -
+     -
+   * - Current efficiency at 5 mA, model, controller left out (%)
+     - 97 at least (stretch)
+     - 98.4
+     - 99.2
+     - 98.9
+     - 97.3
+   * - Capacitance on VOUT at 10 MHz (nF)
+     - 0.9 at least
+     - 1.002
+     - 0.902
+     - 0.902
+     - 0.902
+   * - Unit current at VOUT 0.9 V (uA)
+     - 610 at most
+     - 375
+     - 204
+     - 197
+     - 596
+
+The output capacitance is at its lowest corner at ss_cold, ss_hot and
+ff_cold, so those corners show 0.90 nF. The ripple at tt is that of an
+eight-code cycle into which the 5 mA loop falls with the controller's
+typical delay, and the codes visited exceed three at every corner, from the
+loop's lag (section 11).
 
 5. Error budget
 ===============
@@ -182,12 +294,18 @@ largest.
      -
      - 10.5
 
-The sum lies within the specification's 15 mV. The measured means are given
-in section 4. The offset of the drawn comparator is not in this budget,
-because its extracted netlist is not in the loop benches (section 11).
+The sum lies within the specification's 15 mV. The measured means in
+section 4 lie from +1.2 to +6.1 mV above 0.9 V, with the comparators'
+nominal offset and without mismatch. The offset of the drawn comparator is
+not in this budget, because its extracted netlist is not in the loop
+benches (section 11).
 
 6. Transient behaviour
 ======================
+
+The curves of this section are drawn by scripts/datasheet_plots.py
+(``make plots``) from the waveforms and figures of the clean-clone CI run of
+commit 00db7da, on the schematic with the routed controller's delays.
 
 6.1 Load step
 -------------
@@ -258,7 +376,47 @@ One clock cycle runs as the table below gives.
 
 The figures that bound this sequence are given in the table below.
 
-TIMING_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 46 13 13 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Non-overlap gap between PHI1 and PHI2 (ns), 0.3 to 1
+     - 0.51
+     - 0.80
+     - 0.77
+     - 0.34
+   * - Comparator resolve, 1 mV at VFB (ns), 5 at most
+     - 2.49
+     - 3.94
+     - 3.01
+     - 2.02
+   * - CLKC to EN, routed controller (ns)
+     - 0.58
+     - 0.90
+     - 0.90
+     - 0.39
+   * - CLK edge to array current step (ns)
+     - 1.98
+     - 2.88
+     - 2.81
+     - 1.40
+   * - Loop lag (ns), 2 at tt and ff_cold, 2.5 at ss
+     - 7.52 *
+     - 7.42 *
+     - 8.33 *
+     - 6.02 *
+
+The gap, the resolve time and the lag come from the phase generator,
+comparator and lag benches of the CI run of commit 00db7da (schematic). The
+CLKC to EN delay is that of the library corner nearest each corner's supply
+in the routed controller. The loop lag is the comparator's delay through its
+trip on a ramp plus the CLK edge to current time, and it misses its budget
+at every corner.
 
 8. Controller
 =============
@@ -271,14 +429,121 @@ one unit at most. The flip-flops are clocked in eight groups of four
 through sg13g2_lgcp_1 clock gates. A group's gate is enabled wherever two
 neighbouring flip-flops differ from the flip-flop below the group to the
 one above it, so only the groups at the code's edge, and at any bubble, see
-the clock. RST_N clears every flip-flop asynchronously.
+the clock. CLKC reaches only four section gates, each of which passes the
+clock to its two group gates when one of them is enabled. RST_N clears every
+flip-flop asynchronously.
 
-CONTROLLER_TABLE
+The controller's figures are given in the table below. The timing comes
+from OpenSTA on the routed design with a 5 % derate, and the current from
+the quiescent bench, which runs the routed controller as kit cells at
+transistor level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Figure
+     - Value
+     - Source
+   * - Cells, die
+     - 122 cells, 73 x 73 um
+     - OpenROAD flow
+   * - Setup slack, slow library corner
+     - +0.088 ns
+     - controller_flow
+   * - Hold slack, fast library corner
+     - +0.197 ns
+     - controller_flow
+   * - Router violations
+     - 0
+     - controller_flow
+   * - CLKC to EN, slow, typical, fast
+     - 0.905, 0.581, 0.385 ns
+     - controller_flow
+   * - Supply current at tt, 120 MHz CLKC, no load
+     - 24.8 uA
+     - quiescent, schematic with the routed cells
+   * - Testbench failures, unknown outputs after reset
+     - 0, 0
+     - controller_bench
+
+The inputs are constrained to settle before the CLKC pulse that takes them:
+CMPA and CMPB 0.6 ns, and SEL 0.85 ns, as the phase generator gives them at
+ss_cold. EN follows CLKC within 1 ns at the slow library corner.
 
 9. Loop model
 =============
 
-MODEL_TEXT
+The model predicts the droop of VOUT for a load step dI as
+
+.. code-block:: text
+
+    droop = dI L / (C f) + dI^2 / (2 C f Iu)
+    Iu(V) = Iu0 + S (0.9 V - V)
+
+where L is the latency in decisions, f the decision rate, C the capacitance
+on VOUT and Iu the unit current at the VOUT of the droop's peak. Each
+parameter is fitted from block runs of the schematic at the corner, for a
+1 to 2 mA step whose 10 ns edge starts 3 ns after a rising CLK edge. The
+table gives the fits and the comparison with a transistor run of the whole
+loop with the same step (model bench, CI run of commit 00db7da).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C (nF)
+     - f (MHz)
+     - L (decisions)
+     - Iu0 (uA)
+     - S (uA/mV)
+     - Model droop (mV)
+     - Transistor droop (mV)
+     - Error (%)
+   * - tt
+     - 1.002
+     - 120.0
+     - 0.76
+     - 374
+     - 1.24
+     - 16.8
+     - 30.4
+     - 44.6 *
+   * - ss_cold
+     - 0.902
+     - 120.0
+     - 0.86
+     - 203
+     - 1.13
+     - 27.7
+     - 31.1
+     - 11.0
+   * - ss_hot
+     - 0.902
+     - 120.0
+     - 0.86
+     - 197
+     - 1.09
+     - 28.2
+     - 31.5
+     - 10.3
+   * - ff_cold
+     - 0.902
+     - 120.0
+     - 0.69
+     - 596
+     - 1.42
+     - 13.9
+     - 14.5
+     - 4.3
+
+The model holds for a loop at rest at its level. At tt the 1 mA loop runs a
+seven-code limit cycle, and at the step the counter is heading down with
+VOUT about 16 mV above its mean, so the model gives about half the droop.
+The efficiency is the load current over the load plus the quiescent
+currents of the analog blocks, the divider and the array drivers at the
+5 mA code. It leaves out the controller (24.8 uA at tt), which would take
+the tt figure to 97.9 %.
 
 10. Layout
 ==========
@@ -294,4 +559,10 @@ routed by the kit's stock OpenROAD flow. The other blocks are not drawn.
 11. Open items
 ==============
 
-OPEN_TEXT
+Every row that is not met stands in the sign-off's pending list with its
+figure and its reason. The regulator's loop lag, from the comparator's
+saturating stages, is the cause of most of them: the 5 mA loop visits four
+to eight codes against three, and the tt loop at 5 mA can fall into an
+eight-code cycle of 37 mV. The drawn comparator's extracted netlist misses
+its 1 mV decision and is not in the loop benches, so every loop figure of
+this datasheet comes from the comparator's schematic.

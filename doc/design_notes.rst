@@ -126,6 +126,11 @@ far, because its three stages saturate at the limit cycle's few millivolts
 and the transparent latch passes the decision only once the chain has
 swung back.
 
+With the routed controller's CLKC to EN delay in the co-simulation in place
+of 100 ps, the CLK edge to current time became 1.98 ns at tt, 1.40 ns at
+ff_cold, 2.88 ns at ss_cold and 2.81 ns at ss_hot, and the lag 7.52, 6.02,
+7.42 and 8.33 ns (lag bench, clean-clone CI run of commit 00db7da).
+
 2.3 Code trace at 5 mA
 ----------------------
 
@@ -855,6 +860,12 @@ divider's 10 uA that the array supplies over a whole limit cycle. The figure
 therefore adds back the charge that the output cap gives up in the window,
 at the typical 1 nF.
 
+With the two levels of clock gates, iq_ua is 106.7 uA at tt, of which the
+controller draws 24.8 uA (row controller_supply, 35 uA), and the window's
+own VIN current is 96.6 uA (quiescent bench, commit 00db7da, and the
+clean-clone CI run of it). The analog blocks and the kit buffers take the
+rest. With one level of gates the same bench gave 113.2 uA and 35.3 uA.
+
 7. Loop model
 =============
 
@@ -904,7 +915,8 @@ just after a decision.
 -----------
 
 The table gives the fits and the droop at each corner from the model bench
-on the schematic (commit 1792258, one run a corner).
+on the schematic in the clean-clone CI run of commit 00db7da, with the
+routed controller's CLKC to EN delay in the co-simulation.
 
 .. list-table::
    :header-rows: 1
@@ -919,42 +931,47 @@ on the schematic (commit 1792258, one run a corner).
      - Error (%)
    * - tt
      - 1.002
-     - 0.694
+     - 0.759
      - 374.1
      - 1.245
-     - 16.31
-     - 30.17
-     - 45.9
+     - 16.84
+     - 30.42
+     - 44.6
    * - ss_cold
      - 0.902
-     - 0.759
+     - 0.864
      - 203.5
      - 1.127
-     - 26.78
-     - 25.94
-     - 3.3
+     - 27.68
+     - 31.11
+     - 11.0
    * - ss_hot
      - 0.902
-     - 0.748
+     - 0.858
      - 196.5
      - 1.088
-     - 27.31
-     - 24.62
-     - 10.9
+     - 28.24
+     - 31.49
+     - 10.3
    * - ff_cold
      - 0.902
-     - 0.654
+     - 0.694
      - 595.6
      - 1.416
-     - 13.56
-     - 14.28
-     - 5.0
+     - 13.92
+     - 14.54
+     - 4.3
+
+With the earlier 100 ps co-simulation delay the same bench gave L of 0.69,
+0.76, 0.75 and 0.65 decisions and errors of 45.9, 3.3, 10.9 and 5.0 % (model
+bench at commit 1792258). The routed controller's delay lengthens L by about
+0.1 decision at every corner, and both droops rise with it.
 
 f was 120.004 MHz at every corner. The model misses at tt. There the 1 mA
 loop runs a triangle over codes 0 to 6 (VOUT 0.888 to 0.921 V, a period of
-about 100 ns), from the loop lag of section 2.2. At the step the counter is
-at code 3 heading down with VOUT 15.9 mV above its mean. It counts down to
-code 1 and turns at the third decision, and VOUT falls 46 mV from the step
+about 100 ns), from the loop lag of section 2.2. In the run at commit
+1792258, at the step the counter was at code 3 heading down with VOUT 15.9 mV above its mean. It counts down to
+code 1 and turned at the third decision, and VOUT fell 46 mV from the step
 to its peak, a droop of 30.2 mV below the mean. The equation holds for a
 loop at rest. The same charge arithmetic with the counter's path (3, 2, 1,
 then up one code a decision on 394 uA units) gives a fall of about 45 mV, a
@@ -971,13 +988,15 @@ decision.
 ==================
 
 The table gives the seconds that each bench's runs took in the clean-clone
-CI run of commit 9c7e764 on this 8-core machine, read from the times of each
+CI run of commit 00db7da on this 8-core machine, read from the times of each
 run's files. The runs shared the cores, mostly one each, so a figure is an
-upper bound on that run's CPU time. The whole .ci/run took 6,701 s of user
-time and 31 s of system time, 112 CPU minutes against the budget of about
-150, and 18 minutes 3 seconds on 8 cores. It includes the build, the layout,
-the tests, both configurations with their DRC, LVS and extraction, and both
-planted faults. On a 2-core machine it would take about 56 minutes.
+upper bound on that run's CPU time. The whole .ci/run took 8,604 s of user
+time and 55 s of system time, 144 CPU minutes against the budget of about
+150, and 27 minutes 40 seconds on 8 cores. It includes the build with the
+controller's flow (about 100 CPU seconds), the layout, the tests, both
+configurations with their DRC, LVS and extraction, and the five planted
+faults, of which the model's reruns the model bench at four corners. On a
+2-core machine it would take about 72 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -989,53 +1008,59 @@ planted faults. On a 2-core machine it would take about 56 minutes.
      - ff_cold (s)
      - All corners (s)
    * - regulation
-     - 355
-     - 346
-     - 336
-     - 387
-     - 1424
+     - 447
+     - 418
+     - 374
+     - 471
+     - 1710
    * - supply_tone
-     - 256
+     - 354
+     - 330
+     - 299
+     - 342
+     - 1325
+   * - load_step
+     - 295
      - 233
      - 229
-     - 259
-     - 977
-   * - load_step
-     - 243
-     - 227
-     - 212
-     - 274
-     - 956
+     - 317
+     - 1074
    * - lag
-     - 188
-     - 180
      - 189
-     - 196
-     - 753
+     - 199
+     - 201
+     - 194
+     - 783
    * - comparator
-     - 165
-     - 170
-     - 170
-     - 159
-     - 664
+     - 154
+     - 160
+     - 162
+     - 157
+     - 633
+   * - model
+     - 72
+     - 62
+     - 67
+     - 83
+     - 284
    * - function
-     - 70
-     - 66
-     - 70
-     - 79
-     - 285
+     - 58
+     - 54
+     - 53
+     - 56
+     - 221
    * - phase_generator
-     - 43
-     - 42
-     - 43
-     - 40
-     - 168
+     - 28
+     - 33
+     - 32
+     - 32
+     - 125
    * - power_array
      - 2
      - 2
      - 2
-     - 2
-     - 8
+     - 3
+     - 9
    * - feedback_divider
      - 1
      - 1
@@ -1043,36 +1068,50 @@ planted faults. On a 2-core machine it would take about 56 minutes.
      - 1
      - 4
    * - az_loop
-     - 1
-     - 1
+     - 0
+     - 0
      - 0
      - 1
-     - 3
-   * - quiescent
-     - 116
-     - 
-     - 
-     - 
-     - 116
+     - 1
+   * - quiescent, controller as kit cells
+     - 577
+     -
+     -
+     -
+     - 577
    * - offset, 30 samples
-     - 718 (29 a sample at most)
-     - 
-     - 
-     - 
-     - 718
+     - 810 (34 a sample at most)
+     -
+     -
+     -
+     - 810
+   * - controller_bench
+     - 2
+     -
+     -
+     -
+     - 2
+   * - controller_flow (timing of the routed design)
+     - 0
+     -
+     -
+     -
+     - 0
    * - comparator, extracted (pda_comparator)
-     - 163
-     - 163
-     - 61
-     - 163
-     - 550
+     - 177
+     - 174
+     - 69
+     - 176
+     - 596
 
-The runs add up to about 6,624 s. The loop runs at about 120 s per simulated
-microsecond at tt. The comparator bench is the largest block run, because its
-trip and ramp searches take about 35 short transients at every corner. The
-extracted comparator printed no trip or ramp delay at any corner, and at
-ss_hot, where its trip search never left a bound, the bench skipped the
-rest of its runs.
+The runs add up to about 8,154 s. The loop benches took about a fifth more
+than in the CI run of commit 9c7e764 (regulation 1,710 s against 1,424 s),
+with the routed controller's delays in the co-simulation and more runs
+sharing the machine. The quiescent bench's 0.3 us with the controller as kit
+cells costs 577 s, about 1,900 s per simulated microsecond, which is why its
+window was cut from 1 us. The comparator bench is the largest block run,
+because its trip and ramp searches take about 35 short transients at every
+corner.
 
 9. Design failures
 ==================

@@ -17,42 +17,45 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
 
 ## 1 Results
 
-The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit 9c7e764 (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason.
+The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic of every block, with the routed controller's CLKC to EN delays in its co-simulation, and the quiescent bench runs the routed controller as kit cells at transistor level. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit 00db7da (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives every corner.
 
 | Row | Limit | Typical (tt) | Worst, where | View | Status |
 |---|---|---|---|---|---|
-| vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9032 V | 0.9054 V, ff_cold | schematic | met |
-| vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.9022 V | 0.9041 V, ss_hot | schematic | met |
-| vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.9020 V | 0.9043 V, ss_hot | schematic | met |
-| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 7.8 mV | 18.3 mV, ff_cold | schematic, extracted comparator not in the loop | met on the schematic |
-| dither_5m, codes visited at 5 mA | 3 at most | 4 | 5, ss_hot | schematic, extracted comparator not in the loop | pending |
+| vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9032 V | 0.9061 V, ss_cold | schematic | met |
+| vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.9021 V | 0.9040 V, ss_cold | schematic | met |
+| vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.9018 V | 0.9049 V, ss_hot | schematic | met |
+| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 37.0 mV | 37.0 mV, tt (16.2 mV ff_cold) | schematic, extracted comparator not in the loop | pending |
+| dither_5m, codes visited at 5 mA | 3 at most | 8 | 8, tt | schematic, extracted comparator not in the loop | pending |
 | startup, reset release to settled at 0.2 mA | 5 us at most | 1.35 us | 1.44 us, ff_cold | schematic | met |
-| droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 38.4 mV | 38.4 mV, tt | schematic | met |
-| recovery, back within 15 mV | 0.5 us at most | 0.53 us | 0.53 us, tt (0.44 us at ff_cold) | schematic | pending |
-| supply_tone, 1 MHz on VOUT for 20 mV on VIN at 5 mA | 6 mV at most | 0.80 mV | 3.56 mV, ss_cold | schematic | met |
+| droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 37.7 mV | 37.7 mV, tt | schematic | met |
+| recovery, back within 15 mV | 0.5 us at most | 0.547 us | 0.547 us, tt (0.505 us ff_cold) | schematic | pending |
+| supply_tone, 1 MHz on VOUT for 20 mV on VIN at 5 mA | 6 mV at most | 1.80 mV | 3.25 mV, ss_cold | schematic | met |
 | offset, after auto-zero, 30 mismatch samples | 3 mV at most | 1.75 mV worst sample | 1.75 mV, tt | schematic, extracted comparator not in the loop | met on the schematic |
 | az_stability, phase margin of each auto-zero loop | 60 deg at least | 93.1 deg | 81.5 deg, ss_cold | schematic | met |
-| function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.9010 V | 0.9010 V, tt | schematic | met |
-| function, the same at every corner | 0.885 to 0.915 V | 0.9010 V | 0.9046 V, ss_hot | schematic | met |
-| quiescent, VIN current at no load | 120 uA at most | 65.4 uA (analog blocks only) | 65.4 uA, tt | schematic | met |
-| model_droop, model against transistors | 15 % at most | not built | | | pending |
-| efficiency (stretch), model at 5 mA | 97 % at least | not built | | | printed only |
-| controller_bench, controller_reset | 0 at most | not built | | | pending |
-| controller_setup, controller_hold, controller_route | slack 0 at least, 0 violations | not built | | | pending |
-| phase_gap, non-overlap gap (block budget) | 0.3 to 1 ns | 0.514 ns | 0.339 ns ff_cold, 0.807 ns ss_cold | schematic | met |
+| function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.9016 V | 0.9016 V, tt | schematic | met |
+| function, the same at every corner | 0.885 to 0.915 V | 0.9016 V | 0.9044 V, ss_cold | schematic | met |
+| quiescent, VIN current at no load, every block | 120 uA at most | 106.7 uA | 106.7 uA, tt | schematic, controller as routed kit cells | met |
+| model_droop, model against transistors | 15 % at most | 44.6 % | 44.6 %, tt (11.0 % ss_cold) | model and schematic | pending |
+| efficiency (stretch), model at 5 mA | 97 % at least | 98.4 % | 97.3 %, ff_cold | model, controller left out | printed only |
+| controller_bench, testbench failures | 0 at most | 0 | 0 | RTL on the loop model | met |
+| controller_reset, unknown outputs after reset | 0 at most | 0 | 0 | RTL and netlist of kit cells | met |
+| controller_setup, worst setup slack, slow and fast | 0 ns at least | +0.088 ns | +0.088 ns, slow | routed | met |
+| controller_hold, worst hold slack, slow and fast | 0 ns at least | +0.197 ns | +0.197 ns, fast | routed | met |
+| controller_route, router violations | 0 at most | 0 | 0 | routed | met |
+| controller_supply, the controller's share (project row) | 35 uA at most | 24.8 uA | 24.8 uA, tt | routed kit cells | met |
+| vout_capacitance, capacitance on VOUT at 10 MHz (project row) | 0.9 nF at least | 1.002 nF | 0.902 nF, ff_cold | schematic | met |
+| phase_gap, non-overlap gap (block budget) | 0.3 to 1 ns | 0.508 ns | 0.339 ns ff_cold, 0.800 ns ss_cold | schematic | met |
 | phase_supply, phase generator current (block budget) | 15 uA at most | 14.3 uA | 14.3 uA, tt | schematic | met |
 | comparator_supply, one copy (block budget) | 30 uA at most | 24.6 uA | 24.6 uA, tt | schematic | met |
-| comparator_resolve, 1 mV either way (block budget) | 5 ns at most | 1.72 ns | 3.94 ns, ss_cold | schematic | met |
+| comparator_resolve, 1 mV either way (block budget) | 5 ns at most | 2.49 ns | 3.94 ns, ss_cold | schematic | met |
 | unit_current, one array unit (block budget) | 610 uA at most | 375 uA | 596 uA, ff_cold | schematic | met |
 | array_trough, whole array at VIN 21 mV low (block budget) | 5.4 mA at least | 10.96 mA | 5.48 mA, ss_hot | schematic | met |
 | divider_ratio, error against 0.5 (block budget) | within 0.3 % | -0.0001 % | -0.0001 %, all | schematic | met |
 | offset_pair, difference of the copies at VFB, 30 samples | 0.5 mV at most | 2.43 mV worst sample | 2.43 mV, tt | schematic | pending |
-| loop_lag, comparator ramp delay plus CLK edge to current | 2 ns at most | 7.00 ns | 7.00 ns, tt | schematic | pending |
-| loop_lag_slow, the same at the slow corners | 2.5 ns at most | | 7.41 ns, ss_hot | schematic | pending |
+| loop_lag, comparator ramp delay plus CLK edge to current | 2 ns at most | 7.52 ns | 7.52 ns, tt | schematic | pending |
+| loop_lag_slow, the same at the slow corners | 2.5 ns at most | | 8.33 ns, ss_hot | schematic | pending |
 | comparator_supply (drawn block), one copy | 27 uA at most | 26.4 uA | 26.4 uA, tt | extracted | met |
 | comparator_decision (drawn block), 1 mV either way | decided | -1 mV missed | tt, ss_cold and ss_hot (ff_cold decided) | extracted | pending |
-
-The quiescent figure leaves out the controller, which is not simulated as transistors yet. The kit's typical Liberty puts 32 ungated flip-flops near 100 uA at 120 MHz CLKC, so the controller must gate its clock before the row can be taken as met for the whole IP (design review R10).
 
 ## 2 Pins
 
