@@ -65,13 +65,50 @@ record netlist.port_order [expr {[dict get $cells sg13g2_dfrbpq_1 ports] eq {Q C
     "ports [dict get $cells sg13g2_dfrbpq_1 ports]"
 record netlist.fill_empty [expr {![dict get $cells sg13g2_fill_2 devices]}] "fill cell has devices"
 
-set caps [netlist::read_spef [case_text routed.spef]]
+# a routed net list in the extraction's format, typed here in place of a
+# file, with its variants made by replacing one line
+set spef {*SPEF "ieee 1481-1999"
+*DESIGN "wisp_ctrl"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 clkc
+*2 en[0]
+*3 g_group\[0\]\.gate\.gated
+*4 net7
+*5 rst_n
+
+*PORTS
+*1 I
+*2 O
+*5 I
+
+*D_NET *1 0.002
+
+*D_NET *2 0.0075
+
+*D_NET *3 0.0031
+
+*D_NET *4 0.0004
+
+*D_NET *5 0.001
+}
+set spef_ff [string map {{*C_UNIT 1 PF} {*C_UNIT 1 FF} {*D_NET *1 0.002} {*D_NET *1 2.0}} $spef]
+set spef_no_unit [string map {"*C_UNIT 1 PF\n" ""} $spef]
+set spef_garbled [string map {{*D_NET *3 0.0031} {*D_NET *3 lots}} $spef]
+
+set caps [netlist::read_spef $spef]
 near netlist.cap_pf [dict get $caps EN0] 7.5e-15 1e-9
 near netlist.cap_escaped [dict get $caps n_g_group_0__gate_gated] 3.1e-15 1e-9
 near netlist.cap_port [dict get $caps CLKC] 2e-15 1e-9
-near netlist.cap_ff [dict get [netlist::read_spef [case_text routed_ff.spef]] CLKC] 2e-15 1e-9
-fails netlist.spef_no_unit {no C_UNIT} {netlist::read_spef [case_text no_unit.spef]}
-fails netlist.spef_garbled {has no capacitance} {netlist::read_spef [case_text garbled.spef]}
+near netlist.cap_ff [dict get [netlist::read_spef $spef_ff] CLKC] 2e-15 1e-9
+fails netlist.spef_no_unit {no C_UNIT} {netlist::read_spef $spef_no_unit}
+fails netlist.spef_garbled {has no capacitance} {netlist::read_spef $spef_garbled}
 fails netlist.spef_empty {no C_UNIT} {netlist::read_spef ""}
 
 set instances [netlist::read_verilog [case_text routed.v]]
