@@ -46,7 +46,7 @@ The table gives each row of the two sign-off configurations: its limit, the figu
 | vout_capacitance, capacitance on VOUT at 10 MHz (project row) | 0.9 nF at least | 1.002 nF | 0.902 nF, ff_cold | schematic | met |
 | phase_gap, non-overlap gap (block budget) | 0.3 to 1 ns | 0.508 ns | 0.339 ns ff_cold, 0.800 ns ss_cold | schematic | met |
 | phase_supply, phase generator current (block budget) | 15 uA at most | 14.3 uA | 14.3 uA, tt | schematic | met |
-| comparator_supply, one copy (block budget) | 30 uA at most | 24.6 uA | 24.6 uA, tt | schematic | met |
+| comparator_supply, one copy (block budget) | 27 uA at most | 24.6 uA | 24.6 uA, tt | schematic | met |
 | comparator_resolve, 1 mV either way (block budget) | 5 ns at most | 2.49 ns | 3.94 ns, ss_cold | schematic | met |
 | unit_current, one array unit (block budget) | 610 uA at most | 375 uA | 596 uA, ff_cold | schematic | met |
 | array_trough, whole array at VIN 21 mV low (block budget) | 5.4 mA at least | 10.96 mA | 5.48 mA, ss_hot | schematic | met |
