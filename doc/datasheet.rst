@@ -277,10 +277,11 @@ largest.
      - At VOUT (mV)
    * - Divider ratio
      - 0.051 % at most in ten mismatch samples at every corner, 3 um rppd
-       segments
+       segments (divider bench, schematic, commit a2e51e1)
      - 0.5
    * - Comparator offset
-     - 1.75 mV at VFB, worst of 30 mismatch samples (schematic), doubled
+     - 1.75 mV at VFB, worst of 30 mismatch samples (offset bench,
+       schematic, CI run of commit 00db7da), doubled
        by the divider and raised by 1.14 by the sampling caps' charge through
        the divider and the reference source
      - 4.0
@@ -322,6 +323,7 @@ section 4. The curve below shows the first step at every corner.
 
 After RST_N is released the code climbs one unit a decision from 0, and
 VOUT overshoots to about 1.15 V at tt and 1.21 V at ff_cold at 0.2 mA
+(regulation bench, schematic, CI run of commit 00db7da, read off the curve)
 before the code returns and the load and divider bring VOUT back. The
 overshoot lasts about 1.2 us and stays below VIN. Every load on VOUT must
 therefore stand VIN for that time after reset. The start-up time from reset
@@ -433,10 +435,11 @@ the clock. CLKC reaches only four section gates, each of which passes the
 clock to its two group gates when one of them is enabled. RST_N clears every
 flip-flop asynchronously.
 
-The controller's figures are given in the table below. The timing comes
-from OpenSTA on the routed design with a 5 % derate, and the current from
-the quiescent bench, which runs the routed controller as kit cells at
-transistor level.
+The controller's figures are given in the table below, all from the
+clean-clone CI run of commit 00db7da. The timing comes from OpenSTA on the
+routed design with a 5 % derate, the current from the quiescent bench,
+which runs the routed controller as kit cells at transistor level, and the
+testbench figures from the RTL and the netlist of kit cells in Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +553,9 @@ the tt figure to 97.9 %.
 
 The PDA comparator is drawn in KLayout from the kit's PCells with its own
 wires (120.3 x 31.7 um). It passes the kit's DRC and LVS, and its extracted
-netlist is judged in its own configuration. The controller is placed and
+netlist is judged in its own configuration (CI run of commit 00db7da): it
+draws 26.4 uA at tt against 27 uA, and misses its 1 mV decision at tt,
+ss_cold and ss_hot. The controller is placed and
 routed by the kit's stock OpenROAD flow. The other blocks are not drawn.
 
 .. image:: pda_comparator_layout.png

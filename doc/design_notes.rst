@@ -697,14 +697,18 @@ enabled. Both levels close their latches at the same rising edge of CLKC. A
 group gate whose section is off keeps its latch open through that cycle
 with its output held low, so each group clock is exactly that of a single
 gate on CLKC. With one level of gates the eight group gates drew about
-18 uA of the controller's 36.3 uA at tt (quiescent bench, working copy of
-commit f914f24). The second level takes the controller to 24.8 uA. Quarters
-were chosen over halves for their timing. With halves and the root clock
-buffer kept, CLKC to EN was 1.114 ns at the slow corner (root buffer
-0.14 ns, section gate 0.26 ns, group gate 0.26 ns, flip-flop 0.43 ns).
-Without the root buffer, halves met it with 12 ps of setup slack, because
-each section gate drove four group gates (28 fF), and drew 27.4 uA. Quarters
-drive two group gates each (13 fF) and give 0.905 ns with 88 ps of slack.
+18 uA of the controller's 36.3 uA at tt (quiescent bench, schematic with
+the routed cells, working copy of commit f914f24). The second level takes
+the controller to 24.8 uA (the same bench, clean-clone CI run of commit
+00db7da). Quarters were chosen over halves for their timing. With halves
+and the root clock buffer kept, CLKC to EN was 1.114 ns at the slow corner
+(root buffer 0.14 ns, section gate 0.26 ns, group gate 0.26 ns, flip-flop
+0.43 ns). Without the root buffer, halves met it with 12 ps of setup slack,
+because each section gate drove four group gates (28 fF), and drew 27.4 uA.
+These halves figures come from the flow's timing and the quiescent bench on
+working copies of commit 79fa42d. Quarters drive two group gates each
+(13 fF) and give 0.905 ns with 88 ps of slack (routed, CI run of commit
+00db7da).
 Their longer CLKC wire to four section gates is charged by the top's buffer,
 outside the controller's figure, so the whole IP's current is the same for
 both within 0.2 uA.
@@ -729,7 +733,8 @@ when its averaging lag outweighed the lead. With tau_D of 9.6 ns it holds
 three codes at 0.2, 1 and 5 mA with mean VOUT of 0.8997 to 0.9006 V. Every
 decision is compared bit by bit with a plain shift register, so the clock
 gates never change the state. The cases are given in the table below, with
-their results from the testbench run at commit 02defb9 (3,919 decisions).
+their results from the testbench run at commit 02defb9 (RTL on the loop
+model in Icarus, 3,919 decisions).
 
 .. list-table::
    :header-rows: 1
@@ -814,7 +819,8 @@ library corners.
 
 The routed controller has 122 cells on a 73 x 73 um die. The table gives its
 timing from the controller_flow bench's run of OpenSTA on the routed design
-with the 5 % derate (commit 8f11b88). The typical corner is timed for the
+with the 5 % derate (clean-clone CI run of commit 00db7da; the make step of
+that run wrote the typical delay). The typical corner is timed for the
 CLKC to EN delay alone.
 
 .. list-table::
@@ -853,8 +859,9 @@ which reads each cell's port order from the kit's SPICE library and puts a
 zero-volt source in the controller's own supply. The run covers 0.3 us at tt
 with no load and the clock running, and its second half is averaged. Both
 currents are flat from 0.1 us on, and a 1 us run gave 106.1 and 36.1 uA
-against 104.3 and 36.3 uA for the short one (working copy of the flow
-branch). At no load the code can stay at 0 through the whole window while
+against 104.3 and 36.3 uA for the short one (schematic with the routed
+cells, one level of gates, working copy of commit f914f24, both figures
+before the output cap's charge was counted). At no load the code can stay at 0 through the whole window while
 the output cap feeds the divider, so the VIN current in the window lacks the
 divider's 10 uA that the array supplies over a whole limit cycle. The figure
 therefore adds back the charge that the output cap gives up in the window,
@@ -862,9 +869,10 @@ at the typical 1 nF.
 
 With the two levels of clock gates, iq_ua is 106.7 uA at tt, of which the
 controller draws 24.8 uA (row controller_supply, 35 uA), and the window's
-own VIN current is 96.6 uA (quiescent bench, commit 00db7da, and the
-clean-clone CI run of it). The analog blocks and the kit buffers take the
-rest. With one level of gates the same bench gave 113.2 uA and 35.3 uA.
+own VIN current is 96.6 uA (quiescent bench, schematic with the routed
+cells, clean-clone CI run of commit 00db7da). The analog blocks and the kit
+buffers take the rest. With one level of gates the same bench gave 113.2 uA
+and 35.3 uA (working copy of commit 3986996).
 
 7. Loop model
 =============
@@ -1454,3 +1462,28 @@ its cause and its fix.
        nearest the run's VIN (slow 0.92, typical 0.59 and fast 0.39 ns), and
        ff_cold gives 16.2 mV over four codes. At tt the typical delay put the
        loop into its eight-code cycle (37.0 mV), which stays open.
+   * - controller
+     - The clock gate's instance was named ``cell``, a Verilog keyword, and
+       the lint step's synthesis did not know sg13g2_lgcp_1, so read_slang
+       stopped on both.
+     - The instance is named ``icg`` and the lint step reads the typical
+       Liberty as a library of black boxes first.
+   * - controller
+     - Two section gates (halves) with the root clock buffer kept gave
+       CLKC to EN of 1.114 ns at the slow corner (root buffer 0.14 ns,
+       section gate 0.26 ns, group gate 0.26 ns, flip-flop 0.43 ns).
+     - The root buffer was removed, since the top drives CLKC through
+       sg13g2_buf_4, which gave 0.988 ns.
+   * - controller
+     - With halves each section gate drove four group gates (28 fF and a
+       0.19 ns slew), which left 12 ps of setup slack at the slow corner.
+     - One section gate for each quarter drives two group gates (13 fF),
+       which gives 0.905 ns and +0.088 ns.
+   * - model bench
+     - Once CLKC took sg13g2_buf_4, the model bench stopped with an unknown
+       subcircuit, because its cell list named only sg13g2_buf_1.
+     - The model and lag benches list both buffers.
+   * - make controller
+     - The target wrote its testbench products into build/controller, the
+       folder of the controller's cell netlist.
+     - It writes into build/controller_bench.
