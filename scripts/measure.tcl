@@ -10,7 +10,9 @@ namespace eval measure {}
 # A table is what ngspice's wrdata writes with wr_singlescale and wr_vecnames
 # set: a header of vector names, then one row of numbers per time point.
 
-proc measure::read_table {path} {
+# Columns of numbers under a header of names, as a dict of lists. Blank lines
+# are skipped, and every other line must hold one number for each name.
+proc measure::read_columns {path} {
     if {![file readable $path]} {
         error "no waveform file $path"
     }
@@ -19,13 +21,10 @@ proc measure::read_table {path} {
     close $channel
 
     set lines [lsearch -all -inline -not -regexp [split $text "\n"] {^\s*$}]
-    if {[llength $lines] < 3} {
-        error "$path holds fewer than two time points"
+    if {![llength $lines]} {
+        error "$path is empty"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} {
-        error "$path has no time column in its header"
-    }
     set columns [dict create]
     foreach name $names {
         dict set columns $name {}
@@ -46,8 +45,18 @@ proc measure::read_table {path} {
             dict lappend columns $name $value
         }
     }
+    return $columns
+}
 
+proc measure::read_table {path} {
+    set columns [read_columns $path]
+    if {[lindex [dict keys $columns] 0] ne "time"} {
+        error "$path has no time column in its header"
+    }
     set times [dict get $columns time]
+    if {[llength $times] < 2} {
+        error "$path holds fewer than two time points"
+    }
     for {set index 1} {$index < [llength $times]} {incr index} {
         if {[lindex $times $index] <= [lindex $times $index-1]} {
             error "$path: time does not increase at line [expr {$index + 2}]"

@@ -54,38 +54,25 @@ proc model::read_grid {path} {
     if {![file readable $path]} {
         error "no grid file $path"
     }
-    set channel [open $path r]
-    set lines [lsearch -all -inline -not -regexp [split [read $channel] "\n"] {^\s*$}]
-    close $channel
-    if {[llength $lines] < 2} {
-        error "$path holds no points"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [measure::read_columns $path]
     foreach name {vout code iout ivin} {
-        if {$name ni $names} {
+        if {![dict exists $columns $name]} {
             error "$path has no column $name"
         }
     }
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![llength [dict get $columns vout]]} {
+        error "$path holds no points"
+    }
     set grid [dict create]
     set row 1
-    foreach line [lrange $lines 1 end] {
+    foreach vout [dict get $columns vout] value [dict get $columns code] \
+            iout [dict get $columns iout] ivin [dict get $columns ivin] {
         incr row
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            error "$path line $row has [llength $values] values for [llength $names] names"
+        set code [expr {round($value)}]
+        if {abs($value - $code) > 1e-6} {
+            error "$path line $row: code $value is not whole"
         }
-        foreach name $names value $values {
-            if {![regexp $number $value]} {
-                error "$path line $row: '$value' is not a number"
-            }
-            set point($name) $value
-        }
-        set code [expr {round($point(code))}]
-        if {abs($point(code) - $code) > 1e-6} {
-            error "$path line $row: code $point(code) is not whole"
-        }
-        dict lappend grid $code [list $point(vout) $point(iout) $point(ivin)]
+        dict lappend grid $code [list $vout $iout $ivin]
     }
     set codes [lsort -integer [dict keys $grid]]
     if {[lindex $codes 0] != 0 || [llength $codes] != [lindex $codes end] + 1} {
