@@ -21,10 +21,11 @@ rhold hold_src vout 0.2
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
-save v(clk) i(vhold)
+save v(clk) v(xdut.clkc) i(vhold)
 run
 linearize
 let clk = v(clk)
+let clkc = v(xdut.clkc)
 let iarray = i(vhold)
-wrdata wave.txt clk iarray
+wrdata wave.txt clk clkc iarray
 .endc

@@ -100,6 +100,9 @@ proc figures::regulation {table} {
     }
     lassign [plateau $times $load 0.2e-3] start end
     try startup_us {expr {1e6 * [measure::settling $times $vout $release $end $means(0.2e-3) $band]}}
+
+    # start-up peak, from the reset release to the end of the 0.2 mA plateau
+    say startup_peak_v [measure::maximum $times $vout $release $end]
 }
 
 proc figures::load_step {table} {

@@ -58,6 +58,36 @@ proc lag::edge_delays {times clock current threshold from to} {
     return $delays
 }
 
+# Delay from each clock edge between from and to until CLKC's next rising
+# crossing, which must come within half a clock period.
+proc lag::clkc_delays {times clock clkc threshold from to} {
+    set edges [lsort -real [concat \
+        [measure::crossings $times $clock $threshold rise] \
+        [measure::crossings $times $clock $threshold fall]]]
+    set pulses [measure::crossings $times $clkc $threshold rise]
+    set delays {}
+    foreach edge $edges {
+        if {$edge < $from || $edge > $to} {
+            continue
+        }
+        set next {}
+        foreach pulse $pulses {
+            if {$pulse > $edge} {
+                set next $pulse
+                break
+            }
+        }
+        if {$next eq "" || $next - $edge > 8.3e-9} {
+            error "no CLKC pulse follows the clock edge at $edge"
+        }
+        lappend delays [expr {$next - $edge}]
+    }
+    if {[llength $delays] == 0} {
+        error "no clock edge falls between $from and $to"
+    }
+    return $delays
+}
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -203,9 +233,11 @@ proc lag::main {} {
         [edge_delays $times $clock $current $threshold 25e-9 115e-9] \
         [edge_delays $times $clock $current $threshold 125e-9 [lindex $times end]]]
     set path [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]
+    set clkc [lag::clkc_delays $times $clock [measure::column $table clkc] $threshold 25e-9 [lindex $times end]]
 
     puts [format "comparator_delay_ns = %.4f" $comparator]
     puts [format "edge_to_current_ns = %.4f" $path]
+    puts [format "edge_to_clkc_ns = %.4f" [expr {1e9 * [tcl::mathfunc::max {*}$clkc]}]]
     puts [format "steps = %d" [llength $delays]]
     puts [format "lag_ns = %.4f" [expr {$comparator + $path}]]
 }

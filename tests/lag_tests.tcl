@@ -59,10 +59,49 @@ near lag.falling_worst [tcl::mathfunc::max {*}$delays] 1.6e-9 1e-2
 near lag.falling_best [tcl::mathfunc::min {*}$delays] 1.2e-9 1e-2
 
 # ------------------------------------------------------------------------------
+# CLK edge to CLKC
+# ------------------------------------------------------------------------------
+# CLKC pulses 0.5 ns wide, 0.8 ns after rising edges and 1.1 ns after falling
+# ones, then the same with the delays swapped.
+
+proc clkc_wave {times clock afterRise afterFall} {
+    set period 16.667e-9
+    set pulses {}
+    foreach time $times value $clock {
+        set phase [expr {fmod($time - 2e-9 + 100 * $period, $period)}]
+        set sinceRise $phase
+        set sinceFall [expr {$phase - $period / 2}]
+        set high 0
+        if {$time >= 2e-9 && $sinceRise >= $afterRise && $sinceRise < $afterRise + 0.5e-9} {
+            set high 1
+        }
+        if {$time >= 2e-9 && $sinceFall >= $afterFall && $sinceFall < $afterFall + 0.5e-9} {
+            set high 1
+        }
+        lappend pulses [expr {$high ? 1.2 : 0.0}]
+    }
+    return $pulses
+}
+
+set flat [lmap time $times {expr {1e-3}}]
+set clkc [clkc_wave $times $clock 0.8e-9 1.1e-9]
+set delays [lag::clkc_delays $times $clock $clkc 0.6 5e-9 200e-9]
+near lag.clkc_worst [tcl::mathfunc::max {*}$delays] 1.1e-9 2e-2
+near lag.clkc_best [tcl::mathfunc::min {*}$delays] 0.8e-9 2e-2
+set clkc [clkc_wave $times $clock 1.1e-9 0.8e-9]
+set delays [lag::clkc_delays $times $clock $clkc 0.6 5e-9 200e-9]
+near lag.clkc_worst_swapped [tcl::mathfunc::max {*}$delays] 1.1e-9 2e-2
+near lag.clkc_best_swapped [tcl::mathfunc::min {*}$delays] 0.8e-9 2e-2
+
+# a CLKC that misses the falling edges, and one that never pulses
+set missing [clkc_wave $times $clock 0.8e-9 20e-9]
+fails lag.clkc_missing {no CLKC pulse follows} {lag::clkc_delays $times $clock $missing 0.6 5e-9 200e-9}
+fails lag.clkc_flat {no CLKC pulse follows} {lag::clkc_delays $times $clock $flat 0.6 5e-9 200e-9}
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
-set flat [lmap time $times {expr {1e-3}}]
 fails lag.no_step {no current step} {lag::edge_delays $times $clock $flat 0.6 5e-9 220e-9}
 
 set log "ramp_delay_ns = 8.500000e-01\nother = 1\n"

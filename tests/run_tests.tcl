@@ -228,6 +228,24 @@ near regulation.mean_5m [dict get $found vout_mean_5m] 0.903 2e-4
 near regulation.ripple [dict get $found ripple_5m_mv] 12.0 1e-2
 near regulation.codes [dict get $found dither_codes_5m] 3 0
 near regulation.startup [dict get $found startup_us] [expr {0.1 * log(0.898 / 0.015)}] 1e-2
+near regulation.startup_peak [dict get $found startup_peak_v] 0.898 1e-3
+
+# regulation with a 60 mV overshoot 0.5 us after the release, and a 1.1 V
+# spike before the release that the peak must leave out
+set folder [file join $scratch regulation_overshoot]
+set rows {}
+foreach time [grid 0 8e-6 2e-9] {
+    set reset [expr {$time < 0.2e-6 ? 0.0 : 1.2}]
+    set load [expr {$time < 3e-6 ? 0.2e-3 : ($time < 5e-6 ? 1e-3 : 5e-3)}]
+    set vout [expr {$time < 0.2e-6 ? 0.0 : 0.9 + 0.060 * exp(-pow(($time - 0.7e-6) / 0.1e-6, 2))}]
+    if {$time > 0.1e-6 && $time < 0.15e-6} {
+        set vout 1.1
+    }
+    lappend rows [list $time $vout 2 $load $reset]
+}
+write_wave $folder {time vout code iload rst} $rows
+set found [run_figures regulation $folder]
+near regulation.overshoot_peak [dict get $found startup_peak_v] 0.960 1e-4
 
 # regulation with a start-up that never settles: startup_us is left out and
 # the other figures still stand
