@@ -76,6 +76,8 @@ end
 * ------------------------------------------------------------------------------
 * After a rising CLK edge PHI2 leads (falls) and PHI1 follows (rises). After a
 * falling edge the roles swap. SEL counts as settled at 90 % or 10 % of VIN.
+* The following phase's early copy ends within this half cycle, and the phase
+* itself ends in the next one.
 
 let k = 0
 while k < 2
@@ -96,54 +98,62 @@ while k < 2
   let t_clk = 0
   let t_lead = 0
   let t_lead_b = 0
-  let t_lead_e = 0
-  let t_lead_eb = 0
   let t_follow = 0
   let t_follow_b = 0
   let t_follow_e = 0
   let t_follow_eb = 0
+  let t_early_end = 0
+  let t_early_end_b = 0
+  let t_follow_end = 0
   let t_clkc_up = 0
   let t_clkc_down = 0
   let t_sel = 0
 
-  meas tran t_clk       when v(clk)=$&vh $dir=1 from=$&t_start
-  meas tran t_lead      when v($lead)=$&vh fall=1 from=$&t_clk
-  meas tran t_lead_b    when v({$lead}b)=$&vh rise=1 from=$&t_clk
-  meas tran t_lead_e    when v({$lead}e)=$&vh fall=1 from=$&t_clk
-  meas tran t_lead_eb   when v({$lead}eb)=$&vh rise=1 from=$&t_clk
-  meas tran t_follow    when v($follow)=$&vh rise=1 from=$&t_clk
-  meas tran t_follow_b  when v({$follow}b)=$&vh fall=1 from=$&t_clk
-  meas tran t_follow_e  when v({$follow}e)=$&vh rise=1 from=$&t_clk
-  meas tran t_follow_eb when v({$follow}eb)=$&vh fall=1 from=$&t_clk
-  meas tran t_clkc_up   when v(clkc)=$&vh rise=1 from=$&t_clk
-  meas tran t_clkc_down when v(clkc)=$&vh fall=1 from=$&t_clk
-  meas tran t_sel       when v(sel)=$&v_sel $dir=1 from=$&t_clk
+  meas tran t_clk         when v(clk)=$&vh $dir=1 from=$&t_start
+  meas tran t_lead        when v($lead)=$&vh fall=1 from=$&t_clk
+  meas tran t_lead_b      when v({$lead}b)=$&vh rise=1 from=$&t_clk
+  meas tran t_follow      when v($follow)=$&vh rise=1 from=$&t_clk
+  meas tran t_follow_b    when v({$follow}b)=$&vh fall=1 from=$&t_clk
+  meas tran t_follow_e    when v({$follow}e)=$&vh rise=1 from=$&t_clk
+  meas tran t_follow_eb   when v({$follow}eb)=$&vh fall=1 from=$&t_clk
+  meas tran t_early_end   when v({$follow}e)=$&vh fall=1 from=$&t_follow_e
+  meas tran t_early_end_b when v({$follow}eb)=$&vh rise=1 from=$&t_follow_eb
+  meas tran t_follow_end  when v($follow)=$&vh fall=1 from=$&t_follow
+  meas tran t_clkc_up     when v(clkc)=$&vh rise=1 from=$&t_clk
+  meas tran t_clkc_down   when v(clkc)=$&vh fall=1 from=$&t_clk
+  meas tran t_sel         when v(sel)=$&v_sel $dir=1 from=$&t_clk
 
-  * every edge must fall inside this half cycle
+  * every edge must fall inside this half cycle, the end of the phase inside
+  * the next one
   let t_end = t_start + period / 2
   let valid = (t_clk gt t_start) and (t_clk lt t_end)
-  foreach edge t_lead t_lead_b t_lead_e t_lead_eb t_follow t_follow_b t_follow_e t_follow_eb t_clkc_up t_clkc_down t_sel
+  foreach edge t_lead t_lead_b t_follow t_follow_b t_follow_e t_follow_eb t_clkc_up t_clkc_down t_sel
     let valid = valid and ({$edge} gt t_clk) and ({$edge} lt t_end)
   end
+  let valid = valid and (t_early_end gt t_follow_e) and (t_early_end lt t_end)
+  let valid = valid and (t_early_end_b gt t_follow_eb) and (t_early_end_b lt t_end)
+  let valid = valid and (t_follow_end gt t_end) and (t_follow_end lt t_end + period / 2)
 
   if valid
     let gap_ns             = 1e9 * (t_follow - t_lead)
-    let early_ns           = 1e9 * (t_lead - t_lead_e)
+    let early_width_ns     = 1e9 * (t_early_end - t_follow)
+    let release_ns         = 1e9 * (t_follow_end - t_early_end)
     let early_rise_ps      = 1e12 * (t_follow_e - t_follow)
     let clkc_delay_ns      = 1e9 * (t_clkc_up - t_clk)
     let clkc_width_ns      = 1e9 * (t_clkc_down - t_clkc_up)
     let clkc_after_lead_ns = 1e9 * (t_clkc_up - t_lead)
     let sel_setup_ns       = 1e9 * (t_clkc_up - t_sel)
-    print gap_ns early_ns early_rise_ps clkc_delay_ns clkc_width_ns clkc_after_lead_ns sel_setup_ns
+    print gap_ns early_width_ns release_ns early_rise_ps clkc_delay_ns clkc_width_ns clkc_after_lead_ns sel_setup_ns
 
-    * one skew figure for each phase and complement pair
+    * one skew figure for each phase and complement pair, and one for the
+    * early pair's end
     let skew_ps = 1e12 * abs(t_lead - t_lead_b)
-    print skew_ps
-    let skew_ps = 1e12 * abs(t_lead_e - t_lead_eb)
     print skew_ps
     let skew_ps = 1e12 * abs(t_follow - t_follow_b)
     print skew_ps
     let skew_ps = 1e12 * abs(t_follow_e - t_follow_eb)
+    print skew_ps
+    let skew_ps = 1e12 * abs(t_early_end - t_early_end_b)
     print skew_ps
   end
   let k = k + 1

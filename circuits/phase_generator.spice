@@ -53,36 +53,60 @@ xline2       PHI2       fb2        VSS  rppd w=0.5u l=46u  ; 24 kOhm, sets the g
 * ------------------------------------------------------------------------------
 * Early phases
 * ------------------------------------------------------------------------------
-* The CLK pin turns PHIxE off through its own gate, ahead of PHIx. The gate
-* takes PHI1 or PHI2B from the pin, so PHIxE rises only after PHIx.
+* Each PHIxE rises with its phase and falls a fixed time after the CLK edge
+* that began it, so the rest of the phase releases the first stage. The time
+* is set by one rppd line from the CLK pin, which serves both half cycles. The
+* line holds about 33 fF, so the clock source drives it, because from VIN it
+* would cost about 2.4 uA at tt.
+
+* delay line
+xdly1        CLK        dly1       VSS  rppd w=0.5u l=89u
+xdly2        dly1       dly2       VSS  rppd w=0.5u l=89u
+xdly3        dly2       dly3       VSS  rppd w=0.5u l=89u
+xdly4        dly3       dly_end    VSS  rppd w=0.5u l=89u  ; 185 kOhm in all
+
+* line receiver
+* The line's end crosses mid-rail slowly, so the first stage's current is held
+* down by long limiters against crowbar current. The second stage is clocked
+* by clkb and never fights: its pull-up is enabled while CLK is high and its
+* pull-down while CLK is low, and dclk holds on its own capacitance until the
+* line arrives.
+xdlyl_p      lim_p      VSS        VIN        VIN  sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sets a mid-rail trip with the NMOS limiter
+xdlyr_p      dly_n      dly_end    lim_p      VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xdlyr_n      dly_n      dly_end    lim_n      VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdlyl_n      lim_n      VIN        VSS        VSS  sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdlyb_pc     dclk_pu    clkb       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.38u
+xdlyb_p      dclk       dly_n      dclk_pu    VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.057p ad=0.102p ps=0.38u pd=1.28u  ; four gate inputs and wire
+xdlyb_n      dclk       dly_n      dclk_pd    VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.038p ps=1.08u pd=0.38u
+xdlyb_nc     dclk_pd    clkb       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.038p ad=0.068p ps=0.38u pd=1.08u
 
 * phase 1
-xearly1_pa   early1b    CLK        VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; fast rise from the clock
-xearly1_pb   early1b    PHI1       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xearly1_na   early1b    CLK        early1_mid VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ad=0.102p ps=0.38u pd=1.28u
-xearly1_nb   early1_mid PHI1       VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.38u
-xearly1tg_n  early1_tg  VIN        early1b    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; matches the inverter below
-xearly1tg_p  early1_tg  VSS        early1b    VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xearly1n_p   early1_n   early1b    VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one driver input, like the gate path
-xearly1n_n   early1_n   early1b    VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xdrv1e_p     PHI1E      early1_tg  VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; first-stage switches of one copy
-xdrv1e_n     PHI1E      early1_tg  VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xdrv1eb_p    PHI1EB     early1_n   VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; same load as PHI1E
-xdrv1eb_n    PHI1EB     early1_n   VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xearly1_pa   early1_mid dclk       VIN        VIN  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.076p ps=1.48u pd=0.38u  ; fast end from the line
+xearly1_pb   early1     PHI1B      early1_mid VIN  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.076p ad=0.136p ps=0.38u pd=1.48u
+xearly1_na   early1     dclk       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xearly1_nb   early1     PHI1B      VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xearly1tg_n  early1_tg  VIN        early1     VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; matches the inverter below
+xearly1tg_p  early1_tg  VSS        early1     VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xearly1n_p   early1_n   early1     VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one driver input, like the gate path
+xearly1n_n   early1_n   early1     VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xdrv1e_p     PHI1E      early1_n   VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; first-stage switches of one copy
+xdrv1e_n     PHI1E      early1_n   VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xdrv1eb_p    PHI1EB     early1_tg  VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; same load as PHI1E
+xdrv1eb_n    PHI1EB     early1_tg  VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * phase 2
-xearly2_pa   early2_mid CLK        VIN        VIN  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.076p ps=1.48u pd=0.38u  ; fast fall from the clock
-xearly2_pb   early2     PHI2B      early2_mid VIN  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.076p ad=0.136p ps=0.38u pd=1.48u
-xearly2_na   early2     CLK        VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xearly2_nb   early2     PHI2B      VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xearly2tg_n  early2_tg  VIN        early2     VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; matches the inverter below
-xearly2tg_p  early2_tg  VSS        early2     VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xearly2n_p   early2_n   early2     VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one driver input, like the gate path
-xearly2n_n   early2_n   early2     VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xdrv2e_p     PHI2E      early2_n   VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; first-stage switches of one copy
-xdrv2e_n     PHI2E      early2_n   VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xdrv2eb_p    PHI2EB     early2_tg  VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; same load as PHI2E
-xdrv2eb_n    PHI2EB     early2_tg  VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xearly2_pa   early2b    dclk       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; fast end from the line
+xearly2_pb   early2b    PHI2       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xearly2_na   early2b    dclk       early2_mid VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ad=0.102p ps=0.38u pd=1.28u
+xearly2_nb   early2_mid PHI2       VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.38u
+xearly2tg_n  early2_tg  VIN        early2b    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; matches the inverter below
+xearly2tg_p  early2_tg  VSS        early2b    VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+xearly2n_p   early2_n   early2b    VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one driver input, like the gate path
+xearly2n_n   early2_n   early2b    VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xdrv2e_p     PHI2E      early2_tg  VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; first-stage switches of one copy
+xdrv2e_n     PHI2E      early2_tg  VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xdrv2eb_p    PHI2EB     early2_n   VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; same load as PHI2E
+xdrv2eb_n    PHI2EB     early2_n   VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * ------------------------------------------------------------------------------
 * CLKC pulser
@@ -148,4 +172,5 @@ xwclkb       clkb       VSS cparasitic c=1f  ; wire-load estimate
 xwclkt       clkt       VSS cparasitic c=1f  ; wire-load estimate
 xwnor1       nor1       VSS cparasitic c=1f  ; wire-load estimate
 xwnor2       nor2       VSS cparasitic c=1f  ; wire-load estimate
+xwdclk       dclk       VSS cparasitic c=1f  ; wire-load estimate
 .ends phase_generator
