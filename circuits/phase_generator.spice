@@ -44,8 +44,8 @@ xph2n_p      ph2_n      nor2       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u n
 xph2n_n      ph2_n      nor2       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xph2t_n      ph2_t      VIN        nor2       VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; matches the inverter beside it
 xph2t_p      ph2_t      VSS        nor2       VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xdrv2_p      PHI2       ph2_n      VIN        VIN  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; switch gates of both copies, wire and line
-xdrv2_n      PHI2       ph2_n      VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdrv2_p      PHI2       ph2_n      VIN        VIN  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; PHI2 also takes the early gate, so 10 % over PHI2B  ; switch gates of both copies, wire and line
+xdrv2_n      PHI2       ph2_n      VSS        VSS  sg13_lv_nmos w=0.33u l=0.13u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
 xdrv2b_p     PHI2B      ph2_t      VIN        VIN  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; same load as PHI2
 xdrv2b_n     PHI2B      ph2_t      VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xline2       PHI2       fb2        VSS  rppd w=0.5u l=46u  ; 24 kOhm, sets the gap
@@ -84,7 +84,7 @@ xdlyb_nc     dclk_pd    clkb       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u n
 xearly1_pa   early1_mid dclk       VIN        VIN  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.076p ps=1.48u pd=0.38u  ; fast end from the line
 xearly1_pb   early1     PHI1B      early1_mid VIN  sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.076p ad=0.136p ps=0.38u pd=1.48u
 xearly1_na   early1     dclk       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xearly1_nb   early1     PHI1B      VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xearly1_nb   early1     PHI1B      VSS        VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; holds only, light on PHI1B
 xearly1tg_n  early1_tg  VIN        early1     VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; matches the inverter below
 xearly1tg_p  early1_tg  VSS        early1     VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 xearly1n_p   early1_n   early1     VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one driver input, like the gate path
@@ -96,14 +96,14 @@ xdrv1eb_n    PHI1EB     early1_tg  VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u n
 
 * phase 2
 xearly2_pa   early2b    dclk       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; fast end from the line
-xearly2_pb   early2b    PHI2       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xearly2_pb   early2b    PHI2       VIN        VIN  sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; holds only, light on PHI2
 xearly2_na   early2b    dclk       early2_mid VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ad=0.102p ps=0.38u pd=1.28u
 xearly2_nb   early2_mid PHI2       VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.38u
 xearly2tg_n  early2_tg  VIN        early2b    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; matches the inverter below
 xearly2tg_p  early2_tg  VSS        early2b    VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 xearly2n_p   early2_n   early2b    VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one driver input, like the gate path
 xearly2n_n   early2_n   early2b    VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xdrv2e_p     PHI2E      early2_tg  VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; first-stage switches of one copy
+xdrv2e_p     PHI2E      early2_tg  VIN        VIN  sg13_lv_pmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u  ; first-stage switches of one copy
 xdrv2e_n     PHI2E      early2_tg  VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xdrv2eb_p    PHI2EB     early2_n   VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; same load as PHI2E
 xdrv2eb_n    PHI2EB     early2_n   VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
