@@ -56,8 +56,8 @@ xline2       PHI2       fb2        VSS  rppd w=0.5u l=46u  ; 24 kOhm, sets the g
 * Each PHIxE rises with its phase and falls a fixed time after the CLK edge
 * that began it, so the rest of the phase releases the first stage. The time
 * is set by one rppd line from the CLK pin, which serves both half cycles. The
-* line holds about 33 fF, so the clock source drives it, because from VIN it
-* would cost about 2.4 uA at tt.
+* clock source drives the line, because its charge (about 2 uA at tt) would
+* not fit the block's VIN budget.
 
 * delay line
 xdly1        CLK        dly1       VSS  rppd w=0.5u l=89u
