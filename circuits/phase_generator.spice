@@ -44,7 +44,7 @@ xph2n_p      ph2_n      nor2       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u n
 xph2n_n      ph2_n      nor2       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xph2t_n      ph2_t      VIN        nor2       VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; matches the inverter beside it
 xph2t_p      ph2_t      VSS        nor2       VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
-xdrv2_p      PHI2       ph2_n      VIN        VIN  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; PHI2 also takes the early gate, so 10 % over PHI2B  ; switch gates of both copies, wire and line
+xdrv2_p      PHI2       ph2_n      VIN        VIN  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; switch gates of both copies, wire, line and the early gate
 xdrv2_n      PHI2       ph2_n      VSS        VSS  sg13_lv_nmos w=0.33u l=0.13u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
 xdrv2b_p     PHI2B      ph2_t      VIN        VIN  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; same load as PHI2
 xdrv2b_n     PHI2B      ph2_t      VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
