@@ -24,11 +24,13 @@ set wr_vecnames
 
 * XSPICE bridges drop trtol to 1 unless told otherwise
 set xtrtol=7
-save v(vout) v(vin)
+save v(vout) v(vin) v(code) v(clk)
 run
 rusage traniter tranpoints accept rejected
 linearize
 let vout = v(vout)
 let vin = v(vin)
-wrdata wave.txt vout vin
+let code = v(code)
+let clk = v(clk)
+wrdata wave.txt vout vin code clk
 .endc

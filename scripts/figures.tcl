@@ -145,14 +145,47 @@ proc figures::load_step {table} {
     say recovery_us [tcl::mathfunc::max {*}$recoveries]
 }
 
-proc figures::supply_tone {table} {
+# The code after each decision over the judged periods goes to trace.txt
+# beside the table.
+proc figures::supply_tone {table {folder ""}} {
     variable toneHz
     variable tonePeriods
     set times [measure::column $table time]
-    set from [expr {[lindex $times end] - $tonePeriods / $toneHz}]
+    set to [lindex $times end]
+    set from [expr {$to - $tonePeriods / $toneHz}]
     say tone_mv [expr {1e3 * [measure::tone $times [measure::column $table vout] $toneHz $from $tonePeriods]}]
     say vin_tone_mv [expr {1e3 * [measure::tone $times [measure::column $table vin] $toneHz $from $tonePeriods]}]
-    say vout_mean_5m [measure::mean $times [measure::column $table vout] $from [lindex $times end]]
+    say vout_mean_5m [measure::mean $times [measure::column $table vout] $from $to]
+    set trace [trace $times [measure::column $table code] [measure::column $table clk] $from $to]
+    say tone_codes [measure::codes_visited $times [measure::column $table code] $from $to]
+    write_trace $folder $trace
+}
+
+# Code after each decision: read 5 ns after each CLK edge between from and
+# to, when the array has taken the decision of that edge.
+proc figures::trace {times code clock from to} {
+    set threshold [expr {0.5 * [tcl::mathfunc::max {*}$clock]}]
+    set edges [lsort -real [concat [measure::crossings $times $clock $threshold rise] \
+        [measure::crossings $times $clock $threshold fall]]]
+    set trace {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge + 5e-9 <= $to} {
+            lappend trace [expr {round([measure::at $times $code [expr {$edge + 5e-9}]])}]
+        }
+    }
+    if {[llength $trace] == 0} {
+        error "no CLK edge falls in the judged window"
+    }
+    return $trace
+}
+
+proc figures::write_trace {folder trace} {
+    if {$folder eq ""} {
+        return
+    }
+    set channel [open [file join $folder trace.txt] w]
+    puts $channel $trace
+    close $channel
 }
 
 # ngspice gives the supplying VIN source a negative current, and the
@@ -189,24 +222,8 @@ proc figures::loop_5m {table {folder ""}} {
     say ripple_mv [expr {1e3 * [measure::peak_to_peak $times $vout $from $to]}]
     say dither_codes [measure::codes_visited $times $code $from $to]
     say code_mean [measure::mean $times $code $from $to]
-
-    set threshold [expr {0.5 * [tcl::mathfunc::max {*}$clock]}]
-    set edges [lsort -real [concat [measure::crossings $times $clock $threshold rise] \
-        [measure::crossings $times $clock $threshold fall]]]
-    set trace {}
-    foreach edge $edges {
-        if {$edge >= $from && $edge + 5e-9 <= $to} {
-            lappend trace [expr {round([measure::at $times $code [expr {$edge + 5e-9}]])}]
-        }
-    }
-    if {[llength $trace] == 0} {
-        error "no CLK edge falls in the judged window"
-    }
-    if {$folder ne ""} {
-        set channel [open [file join $folder trace.txt] w]
-        puts $channel $trace
-        close $channel
-    }
+    set trace [trace $times $code $clock $from $to]
+    write_trace $folder $trace
     return $trace
 }
 
@@ -226,8 +243,8 @@ proc figures::main {arguments} {
         set folder $::env(SIGNOFF_DIR)
     }
     set table [measure::read_table [file join $folder wave.txt]]
-    if {$bench eq "loop_5m"} {
-        loop_5m $table $folder
+    if {$bench in {loop_5m supply_tone}} {
+        $bench $table $folder
     } else {
         $bench $table
     }

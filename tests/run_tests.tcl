@@ -327,17 +327,35 @@ set found [run_figures load_step $folder]
 record load_step.stuck_recovery [expr {![dict exists $found recovery_us]}] "recovery_us printed: $found"
 near load_step.stuck_droop [dict get $found droop_mv] 20.0 1e-2
 
-# supply tone: 2 mV of 1 MHz on VOUT for 20 mV on VIN
+# supply tone: 2 mV of 1 MHz on VOUT for 20 mV on VIN, and a code that
+# holds 20 for the first microsecond and then steps 21, 22, 23, 22 on the
+# decisions of a 60 MHz clock
 set folder [file join $scratch supply_tone]
 set rows {}
-foreach time [grid 0 6e-6 1e-9] {
+set pattern {21 22 23 22}
+foreach time [grid 0 6e-6 0.5e-9] {
+    set phase [expr {fmod($time - 2e-9 + 1e-6, 16.667e-9)}]
+    set clock [expr {$time >= 2e-9 && $phase < 8.333e-9 ? 1.2 : 0.0}]
+    set decisions [expr {int(floor(($time - 2e-9 - 3e-9) / 8.3335e-9))}]
+    set code [expr {$time < 5e-6 ? 20 : [lindex $pattern [expr {($decisions % 4 + 4) % 4}]]}]
     lappend rows [list $time [expr {0.9 + 0.002 * cos(2 * $pi * 1e6 * $time - 1.0) + 0.004 * sin(2 * $pi * 120e6 * $time)}] \
-        [expr {1.2 + 0.020 * sin(2 * $pi * 1e6 * $time)}]]
+        [expr {1.2 + 0.020 * sin(2 * $pi * 1e6 * $time)}] $code $clock]
 }
-write_wave $folder {time vout vin} $rows
+write_wave $folder {time vout vin code clk} $rows
 set found [run_figures supply_tone $folder]
 near supply_tone.vout [dict get $found tone_mv] 2.0 1e-2
 near supply_tone.vin [dict get $found vin_tone_mv] 20.0 1e-2
+near supply_tone.codes [dict get $found tone_codes] 4 0
+set channel [open [file join $folder trace.txt] r]
+set trace [string trim [read $channel]]
+close $channel
+set counts [lmap value {20 21 22 23} {llength [lsearch -all $trace $value]}]
+record supply_tone.trace [expr {[llength $trace] >= 238 && [llength $trace] <= 241 && [lindex $counts 0] >= 118 && [lindex $counts 0] <= 121 && [lindex $counts 3] >= 29 && [lindex $counts 3] <= 31}] "[llength $trace] decisions, counts of 20 to 23: $counts"
+
+set folder [file join $scratch supply_tone_no_code]
+write_wave $folder {time vout vin} [lmap row $rows {lrange $row 0 2}]
+set status [catch {exec tclsh [file join $root scripts figures.tcl] supply_tone $folder} message]
+record supply_tone.no_code_column [expr {$status == 1 && [regexp {no column code} $message]}] "exit status $status: $message"
 
 # quiescent: ngspice gives a supplying source a negative current and the
 # controller's sense source, fed from VIN, a positive one. The controller
