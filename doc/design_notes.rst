@@ -292,6 +292,84 @@ after the strobe, before the latch has finished. The front end also slows
 there, since the self-biased inverters carry about a quarter of their
 current at tt. None of these back ends is in the design.
 
+2.5 Early phases
+----------------
+
+The first stage is released by its own early phase, PHIxE, which now rises
+with its phase and falls a fixed time after the CLK edge that began it, so
+the rest of the auto-zero phase is the first stage's release. One rppd line
+of 185 kOhm (four 0.5 by 89 um segments) from the CLK pin sets that time for
+both half cycles. A receiver of two stages squares the line's slow end: a
+minimum inverter with long limiters in series, which hold its crowbar current
+to 0.31 uA at tt, and an inverter clocked by the inverted clock, which never
+fights and holds its output on its own capacitance until the line arrives.
+Phase 1's early gate is a NOR of that output and PHI1B, phase 2's a NAND of
+it and PHI2. The line is driven from the CLK pin rather than from VIN,
+because its 27 fF would cost about 2 uA at tt against the block's 15 uA
+budget, which held only 0.7 uA of headroom. The clock source therefore
+supplies the equivalent of 2.19 uA at tt (0.22 uA before), which the
+datasheet gives as the CLK pin's load.
+
+The table gives the early phase's width (PHIx rise to PHIxE fall) and the
+release (PHIxE fall to PHIx fall), over both half cycles, from the phase
+generator bench (schematic, working copy of commit 6287845, with the
+comparators of commit 0e1ba85 as load).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Early width (ns)
+     - Release (ns)
+     - Gap (ns)
+     - Supply (uA)
+     - Worst skew (ps)
+   * - tt
+     - 2.35
+     - 5.47 to 5.50
+     - 0.496 to 0.499
+     - 14.81
+     - 12.8
+   * - ss_cold
+     - 2.78 to 2.87
+     - 4.68 to 4.78
+     - 0.778 to 0.783
+     - 12.56
+     - 33.7
+   * - ss_cold, VIN 1.059 V
+     - 2.81 to 2.90
+     - 4.60 to 4.70
+     - 0.827 to 0.829
+     - 12.34
+     - 36.7
+   * - ss_hot
+     - 2.54 to 2.68
+     - 4.90 to 5.02
+     - 0.753 to 0.760
+     - 12.70
+     - 38.2
+   * - ss_hot, VIN 1.059 V
+     - 2.55 to 2.68
+     - 4.87 to 4.99
+     - 0.787 to 0.793
+     - 12.43
+     - 40.1
+   * - ff_cold
+     - 2.10 to 2.15
+     - 5.84 to 5.91
+     - 0.333 to 0.336
+     - 17.11
+     - 8.4
+
+The release at ss_cold with VIN 21 mV low is 4.60 ns, three first-stage time
+constants of 1.5 ns with 0.1 ns to spare, and the early width at ff_cold is
+2.10 ns against the 2.0 ns that the first stage's own auto-zero needs. The
+window between the two is only about 0.2 ns wide at tt, so the tt width is
+2.35 ns rather than 2.5 ns. CLKC and SEL moved by less than 15 ps at every
+corner (clkc_delay_ns 0.787 to 0.791 ns at tt and 1.182 to 1.188 ns at
+ss_cold, sel_setup_ns 0.584 ns at tt and 0.884 ns at ss_cold), so the
+routed controller's input constraints still hold.
+
 3. Offset and matching
 ======================
 

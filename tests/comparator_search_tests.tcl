@@ -60,6 +60,15 @@ foreach {name offset delay decisions} {
     record comparator_search.$name.decision [expr {$printed eq $decisions}] "decision_ok $printed, expected $decisions"
 }
 
+# The ramp delay is the slower of the two supplies, whichever it is.
+foreach {name slow answer} {trough_slower 0.5 1.5 full_slower -0.3 1.0} {
+    if {[catch {comparator_run $name $ideal "offset=0.3m delay=1n slow=$slow"} found]} {
+        record comparator_search.$name 0 $found
+        continue
+    }
+    comparator_figure comparator_search.$name $found ramp_delay_ns $answer 0.1
+}
+
 # ------------------------------------------------------------------------------
 # Missing results
 # ------------------------------------------------------------------------------

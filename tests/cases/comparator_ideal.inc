@@ -4,9 +4,11 @@
 * Test fixture, never part of the product. CMP is high while VFB lies below
 * VREF plus offset. X1 follows that difference at once, and the decision
 * reads it through an RC lag of delay, which a ramp sees as a pure delay.
-* The latch follows during CP and holds from the middle of the CP fall.
+* The lag grows by the share slow with VIN 21 mV below 1.2 V, so a negative
+* slow makes the full supply the slower one. The latch follows during CP and
+* holds from the middle of the CP fall.
 
-.param offset=0 delay=1n
+.param offset=0 delay=1n slow=0
 
 .subckt pda_comparator VIN VSS VFB VREF VOUT AZ AZB AZE AZEB CP CPB CMP
 
@@ -19,7 +21,8 @@ chold   HOLD VSS 1p
 
 * input and its lagged copy
 bx1  X1 VSS v = v(VFB) - v(VREF) - {offset} + v(VOUT) - v(HOLD)
-rlag X1 XD  1k
+rtap X1 XM  1
+blag XM XD  i = (v(XM) - v(XD)) / (1k * (1 + {slow} * (1.2 - v(VIN)) / 0.021))
 clag XD VSS {delay / 1k}
 
 * latch
