@@ -52,28 +52,36 @@ xdgb  F   CP   F    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps
 * Derivative branch
 * ------------------------------------------------------------------------------
 
-* C_D 18 fF as three matched units, tau_D 9.6 ns
+* C_D 48 fF as eight matched units, 1.6 times C_P. More damped the 5 mA
+* loop further but let the supply tone through at ss_cold.
 xcd1  X1 VOUT cap_cmim w=2u l=2u
 xcd2  X1 VOUT cap_cmim w=2u l=2u
 xcd3  X1 VOUT cap_cmim w=2u l=2u
+xcd4  X1 VOUT cap_cmim w=2u l=2u
+xcd5  X1 VOUT cap_cmim w=2u l=2u
+xcd6  X1 VOUT cap_cmim w=2u l=2u
+xcd7  X1 VOUT cap_cmim w=2u l=2u
+xcd8  X1 VOUT cap_cmim w=2u l=2u
 
 * ------------------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------------------
+* AZE opens stage 1 early in the auto-zero phase, and stage 2 stores what its
+* release leaves on Y1, so stage 1 must settle well inside the rest of the
+* phase. The diode-connected inverter sets the gain by its size ratio and
+* cuts the time constant with it.
 
-xn1   Y1  X1   VSS  VSS sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; 10 uA at tt, enough gm to settle X1 at ss_cold
-xp1   Y1  X1   VIN  VIN sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; trip near VIN/2
+xn1   Y1  X1   VSS  VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u    ; L 0.4 um keeps the trip current at ss_cold
+xp1   Y1  X1   VIN  VIN sg13_lv_pmos w=0.8u l=0.4u ng=1 as=0.272p ad=0.272p ps=2.48u pd=2.48u    ; trip near VIN/2
+xn1d  Y1  Y1   VSS  VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; about a ninth of xn1, gain near 5
+xp1d  Y1  Y1   VIN  VIN sg13_lv_pmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * auto-zero switch, opened first by AZE
 xs1   X1  AZE  Y1   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; 41 kOhm at ss_cold
 xs1b  X1  AZEB Y1   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* The X1 dummies are 0.51 um rather than half of xs1. The trim nulls the
-* systematic offset left by the split of the channel charge, with the phase
-* generator's own edges at tt.
-xd1   X1  AZEB X1   VSS sg13_lv_nmos w=0.51u l=0.13u ng=1 as=0.173p ad=0.173p ps=1.7u pd=1.7u    ; trimmed
-xd1b  X1  AZE  X1   VIN sg13_lv_pmos w=0.51u l=0.13u ng=1 as=0.173p ad=0.173p ps=1.7u pd=1.7u
-xd1o  Y1  AZEB Y1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; half of xs1
+xd1   X1  AZEB X1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; half of xs1
+xd1b  X1  AZE  X1   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd1o  Y1  AZEB Y1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd1p  Y1  AZE  Y1   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
@@ -83,7 +91,7 @@ xd1p  Y1  AZE  Y1   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 xc12  X2  Y1 cap_cmim w=3.2u l=3.2u                                                              ; 16 fF, larger slows the auto-zero at ss_cold
 xn2   Y2  X2   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 7 uA at tt
 xp2   Y2  X2   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xs2   X2  AZ   Y2   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 20 kOhm at ss_cold, so X2 settles before AZE
+xs2   X2  AZ   Y2   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 20 kOhm at ss_cold, so X2 settles within the phase
 xs2b  X2  AZB  Y2   VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd2   X2  AZB  X2   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; half of xs2
 xd2b  X2  AZ   X2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
