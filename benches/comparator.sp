@@ -200,12 +200,15 @@ end
 * Ramp delay
 * ------------------------------------------------------------------------------
 * VFB ramps through the trip at 0.15 mV/ns, about the limit cycle's slope at
-* VFB. Eight halvings of the ramp's timing between 19 and 30 ns find the
+* VFB. Nine halvings of the ramp's timing between 8 and 30 ns find the
 * latest ramp that still flips the decision held at 33 ns, to 43 ps. The
-* window opens early because the averaging branch alone lags VFB by about
-* 2.8 ns at X1. The delay runs from the time at which X1 passes its level of
-* the trip run, after stage 1's release at 15.2 ns, to the strobe, where CP
-* falls. Both VINs run with their own trip, and the slower one counts.
+* window opens a whole phase early, because a comparator that needs VFB
+* past its trip by some margin before the phase begins needs the ramp to
+* cross that much earlier. The delay runs from the time at which X1 passes
+* its level of the trip run, after stage 1's release at 15.2 ns, to the
+* strobe, where CP falls. X1 sees VFB only from the rise of CP, so a ramp
+* that crossed before then counts from that rise. Both VINs run with their
+* own trip, and the slower one counts.
 
 set ramp_worst = -99
 set ramps = 0
@@ -227,13 +230,13 @@ foreach low 0 21e-3
   set trip_plot = $curplot
 
   foreach sign 1 -1
-    set early = 19e-9
+    set early = 8e-9
     set late = 30e-9
     set found = 0
     set crossing_time = -99
     set strobe_time = -99
     set step = 0
-    while $step lt 8
+    while $step lt 9
       let middle = ($early + $late) / 2
       set trial = "$&middle"
       alterparam slope = {$sign * 0.15e6}

@@ -370,6 +370,185 @@ corner (clkc_delay_ns 0.787 to 0.791 ns at tt and 1.182 to 1.188 ns at
 ss_cold, sel_setup_ns 0.584 ns at tt and 0.884 ns at ss_cold), so the
 routed controller's input constraints still hold.
 
+2.6 Moderate-gain chain attempts
+--------------------------------
+
+The plan cuts the comparator's ramp delay to 1.0 ns at tt and ff_cold and
+2.5 ns at the slow corners with a chain of two or three auto-zeroed stages of
+moderate gain, each with a diode-connected inverter beside it, released in
+sequence. Three chains of that kind were built and run on the comparator
+bench (schematic, branch commits bb3130c, 70fc140 and f2ffee2, not merged),
+all with C_D at 60 fF. None met the decision rows, and none is in the design.
+The table gives each with its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Chain
+     - Result and cause
+   * - Stages 1 and 2 diode-loaded (gains 4.9 and 2.9) released by AZE,
+       a plain stage 3 released by AZ, the transparent-and-hold latch
+     - 24.5 uA at tt, +1 mV resolved in 3.3 ns and -1 mV in 5.9 ns, no
+       decision at ss_cold. With three diode-loaded stages the gain from
+       VFB to the latch was about 5, and the latch's input copy, a clocked
+       inverter into a node loaded only by gates, integrates its input
+       current and slews from the rail it held, so a few millivolts at its
+       input do not turn CMP within the phase.
+   * - All three stages diode-loaded, LAT coupled from Y3 and reset to the
+       LATB inverter's trip during the release, a keeper switched by AZE,
+       a hold of three inverters for CMP
+     - 32.2 uA at tt and 65.9 uA at ff_cold, resolve 3.27 ns at tt, ramp
+       delay 4.95 ns at ff_cold, no decision at ss_cold or ss_hot. The LATB
+       inverter is a small high-gain stage whose output takes several ns,
+       and the keeper regenerates from its lagging state.
+   * - As above with a clocked diode load on LATB, smaller stage 3 and
+       hold, long devices
+     - Near 27 uA only with long devices, and then CMP took the same side
+       for +1, -1 and 0 mV. The signal at the keeper was 1 to 3 mV for 1 mV
+       at VFB, while the AZE and CP edges kicked LATB by 15 to 22 mV.
+       At ss_cold the 5.4 ns auto-zero of LAT and stage 3 did not settle
+       through mid-rail switches.
+
+The common cause is that a transparent latch needs tens of millivolts at
+its input to turn within the phase, while a chain of moderate-gain stages
+that fits 27 uA gives a few millivolts for 1 mV at VFB, and a regenerative
+keeper fed from fast nodes is at the mercy of the phase kicks unless it is
+balanced. For a linear chain ending in such a keeper, the bench's ramp
+delay would be the chain's group delay, about the sum of its stage time
+constants, but the bench's decision and resolve rows need CMP to turn
+before the strobe. The design keeps the high-gain stages 2 and 3 and the
+transparent latch, with only stage 1 rebuilt (section 2.7), so the ramp
+delay budget and the lag rows stay open.
+
+2.7 Stage 1 and its release
+---------------------------
+
+Stage 1 is released by AZE about 5.5 ns before AZ at tt, and stage 2 stores
+what the release leaves on Y1, so stage 1 must settle within that time. It
+is the built inverter made smaller (0.4/0.8 um at L 0.4 um) with a
+diode-connected inverter of about one eighth its W/L beside it (0.15/0.3 um
+at L 1.2 um), which sets its gain near 5 by the size ratio and cuts its time
+constant with it. Its auto-zero switch stays 1 um, and the X1 dummies are
+half of it. The figures below come from a scratch DC and AC run of stage 1
+alone, with C_P, C_A and C_D on X1 and stage 2 and C12 as its load (kit
+models, working copy of commit 6268549). While stage 1 settles after AZE,
+stage 2 is still in auto-zero and loads Y1 through C12. In the compare phase
+stage 2 is open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VIN
+     - Gain
+     - Time constant, stage 2 in auto-zero (ns)
+     - Time constant, stage 2 open (ns)
+     - Current (uA)
+   * - tt, 1.2 V
+     - 4.70
+     - 0.99
+     - 0.52
+     - 9.5
+   * - ss_cold, 1.059 V
+     - 4.23
+     - 1.88
+     - 0.85
+     - 2.2
+   * - ss_hot, 1.059 V
+     - 4.93
+     - 1.84
+     - 1.00
+     - 4.3
+   * - ff_cold, 1.32 V
+     - 4.58
+     - 0.52
+     - 0.29
+     - 20.6
+
+The gain from VFB to X1 is 0.322 with C_D at 48 fF. The time constant that
+bounds the release is the one with stage 2 in auto-zero, 1.88 ns at ss_cold
+with VIN 21 mV low against the plan's 1.5 ns, so the 4.60 ns release there
+is 2.4 time constants and leaves about 9 % of stage 1's release unabsorbed.
+C12 at 10 fF gave 1.40 ns, but the comparator then resolved -1 mV in
+5.83 ns at ss_cold against 5 ns (comparator bench, working copy of commit
+6268549), so C12 stays 16 fF. A stage 1 of 0.5/1.0 um met 1.14 ns with a
+smaller stage 2 but took the copy to 28.8 uA against 27 uA.
+
+2.8 Derivative weight
+---------------------
+
+The weight kd = C_D/C_P was set from loop runs of the regulation bench at tt
+and ff_cold, with the supply tone at ss_cold as its upper bound (regulation
+and supply_tone benches, schematic, working copies of commits 2b1294e and
+6268549 with only the comparator changed). The table gives the 5 mA ripple
+and codes and the tone. The first rows keep the built stage 1, the later
+ones have the rebuilt stage 1 of section 2.7, all with the early phases of
+section 2.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage 1, C_D
+     - kd
+     - tt, 5 mA
+     - ff_cold, 5 mA
+     - Tone at ss_cold (mV)
+     - Start-up peak at tt (V)
+   * - built, 18 fF
+     - 0.6
+     - 14.3 mV, 4 codes
+     - 15.1 mV, 4 codes
+     - 6.83
+     - 1.125
+   * - built, 48 fF
+     - 1.6
+     - 18.6 mV, 4 codes
+     -
+     -
+     - 1.072
+   * - built, 60 fF
+     - 2
+     - 22.7 mV, 4 codes
+     -
+     -
+     - 1.034
+   * - 0.5/1.0 um with diode, 18 fF
+     - 0.6
+     - 19.8 mV, 6 codes
+     -
+     - 3.07
+     - 1.142
+   * - 0.5/1.0 um with diode, 60 fF
+     - 2
+     - 11.1 mV, 4 codes
+     -
+     - 6.64
+     - 1.072
+   * - 0.4/0.8 um with diode, 36 fF
+     - 1.2
+     - 7.6 mV, 4 codes
+     - 13.6 mV, 4 codes
+     - 6.41
+     - 1.125
+   * - 0.4/0.8 um with diode, 48 fF (design)
+     - 1.6
+     - 11.1 mV, 4 codes
+     - 13.5 mV, 4 codes
+     - 5.34
+     - 1.102
+
+With the built stage 1 released early, the tone at ss_cold doubled, because
+that stage is still settling when AZ opens stage 2 and its trip follows VIN.
+The rebuilt stage 1 brought it back to 3.07 mV at kd 0.6. More weight damps
+the tt loop, but no weight takes tt or ff_cold below four codes while the
+comparator's delay stays near 6 ns, and the tone at ss_cold does not fall
+monotonically with kd (6.41 mV at 1.2, 5.34 mV at 1.6), because it depends
+on where the three-code pattern sits against the tone in each run. C_D is
+48 fF (kd 1.6), inside the plan's range of 1.5 to 2. At ss_cold and ss_hot
+the loop holds three codes (1.99 and 4.40 mV), and the load step recovers
+within 0.07 us at every corner (section 6.4 of the datasheet gives the final
+figures).
+
 3. Offset and matching
 ======================
 
