@@ -256,7 +256,12 @@ foreach low 0 21e-3
         linearize v(xdut.x1)
         let moved = $sign * (v(xdut.x1) - {$trip_plot}.x1_trip)
         let crossing = -99
+        let phase_start = -99
         meas tran crossing when moved=0 cross=last from=16n to=$strobe_time
+        meas tran phase_start when v(cp)=vhalf rise=2
+        if crossing lt phase_start
+          let crossing = phase_start
+        end
         set crossing_time = "$&crossing"
       else
         set late = $trial

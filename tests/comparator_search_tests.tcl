@@ -69,6 +69,15 @@ foreach {name slow answer} {trough_slower 0.5 1.5 full_slower -0.3 1.0} {
     comparator_figure comparator_search.$name $found ramp_delay_ns $answer 0.1
 }
 
+# A delay longer than the compare phase. The lag of 10 ns sees a ramp that
+# began at 0 s, so at the strobe (28.94 ns) it trails the ramp by
+# 10 (1 - exp(-2.894)) = 9.45 ns.
+if {[catch {comparator_run long_delay $ideal "offset=0.3m delay=10n"} found]} {
+    record comparator_search.long_delay 0 $found
+} else {
+    comparator_figure comparator_search.long_delay $found ramp_delay_ns 9.45 0.1
+}
+
 # ------------------------------------------------------------------------------
 # Missing results
 # ------------------------------------------------------------------------------
