@@ -549,6 +549,56 @@ the loop holds three codes (1.99 and 4.40 mV), and the load step recovers
 within 0.07 us at every corner (section 6.4 of the datasheet gives the final
 figures).
 
+2.9 Code traces before and after
+---------------------------------
+
+The held-load bench (``make trace``) gives the code after each decision over
+the last 0.5 us at 5 mA, and the supply tone bench writes the code after each
+decision over its two judged tone periods. The table gives the first
+decisions of each, before (commit 0e1ba85) and after (commit 6268549), both
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 62
+
+   * - Run
+     - Ripple or tone (mV)
+     - Codes
+     - Code after each decision
+   * - 5 mA, tt, before
+     - 19.1
+     - 6
+     - 12 13 14 15 16 15 14 13 12 11 12 13 14 15 16 15 14 13 12 11
+   * - 5 mA, tt, after
+     - 7.5
+     - 4
+     - 14 13 12 13 14 15 14 13 12 13 14 15 14 13 12 13 14 15 14 13
+   * - 5 mA, ff_cold, before
+     - 13.5
+     - 4
+     - 10 9 8 7 8 9 10 9 8 7 8 9 10 9 8 7 8 9 10 9
+   * - 5 mA, ff_cold, after
+     - 2.7
+     - 2
+     - 8 9 8 9 8 9 8 9 8 9 8 9 8 9 8 9 8 9 8 9
+   * - tone at ss_cold, before
+     - 3.25
+     - 12
+     - 27 28 27 26 25 24 23 22 21 20 21 22 23 24 23 22 23 24 25 24 23 24 25 24
+   * - tone at ss_cold, after
+     - 5.34
+     - 11
+     - 23 24 23 22 23 24 25 24 23 22 23 24 23 22 23 24 25 24 23 24 25 24 23 24
+
+At 5 mA the tt loop now runs a triangle over four codes with a period of six
+decisions, where it ran six codes with a period of ten, and the ff_cold
+loop holds two codes. In the tone bench at ss_cold the code follows the
+1 MHz array current in a three-code pattern whose centre moves by one code
+every few decisions, where before it swept over up to ten codes in one
+direction at a time. The regulation bench, which reaches 5 mA by a step from
+1 mA, holds four codes at tt and ff_cold (section 2.8).
+
 3. Offset and matching
 ======================
 
@@ -743,6 +793,64 @@ timing and slope under the phase lanes' load were not measured yet. The X1
 dummies were trimmed for the schematic's charge split with the real phases.
 The comparator's schematic therefore stays in the loop benches. A chain with fewer, lower-gain stages and a latch that works at
 ss_cold, drawn with its X nodes routed beside the devices, is what remains.
+
+3.6 Phase couplings on X1 after the sequenced release
+-----------------------------------------------------
+
+Each phase line was coupled to X1 by 0.1 fF in a scratch copy of the
+comparator, and the static trip was searched at the corner's VIN with the
+comparator bench's phases (eleven halvings of VFB, VOUT held, schematic,
+working copy of commit 6268549). The table gives the trip and its shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 0.1 fF between X1 and
+     - Trip at tt (mV)
+     - Shift at tt (mV)
+     - Trip at ss_cold (mV)
+     - Shift at ss_cold (mV)
+   * - nothing
+     - +0.139
+     -
+     - +0.387
+     -
+   * - AZE
+     - +0.221
+     - +0.08
+     - +0.449
+     - +0.06
+   * - AZ
+     - +3.988
+     - +3.85
+     - +6.816
+     - +6.43
+   * - CP
+     - -3.623
+     - -3.76
+     - -5.316
+     - -5.70
+
+AZE's coupling now moves the trip by less than 0.1 mV at both corners,
+against 3.6 mV as built, because stage 2 stores what the release leaves on
+Y1, and the plan's 0.5 mV budget holds. AZ and CP land after the last
+release, so their full charge reaches X1, as the plan expects. The drawn
+comparator must therefore balance X1's couplings to AZ and AZB and to CP
+and CPB within about 0.01 fF.
+
+The offset terms of one copy, referred to VFB, are as follows. Stage 1's
+release is absorbed by stage 2's auto-zero but for the 9 % that the 2.4
+time constants at ss_cold leave. Stage 2 is released by AZ, after stage 1,
+so its switch charge and its mismatch reach VFB weighted by C_X1/(A1 k12
+C_P), which is 93/(4.7 x 0.47 x 30) = 1.4 with stage 2 open. Stage 3's
+terms are weighted by that divided by stage 2's gain near 25, and the
+latch's by the gain of stages 2 and 3 as well, so both are small. The
+bottom-plate switches of C_P and C_A release P and A on the CP edge, and
+their kick is erased as P settles to VFB. Stage 2's own switch terms
+therefore dominate the copies' difference, and the plan's remedy, releasing
+stage 2 with stage 1 ahead of the last stage, needs a stage 2 of moderate
+gain, which did not decide within 27 uA (section 2.6). The offset bench's
+30 samples give the resulting spread (section 3.2).
 
 4. Crossed corners
 ==================
