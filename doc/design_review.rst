@@ -15,7 +15,8 @@ numbers, found by reading the plan against the specification before design
 work. R1 to R8 came before the first cut and their fixes are in the
 architecture. R9 to R11 came later and hold for the plan as built. R12 to
 R16 came from a reading of the revised plan against the first cut's
-figures. The table
+figures, and R17 to R25 from the built design's runs and a reading of the
+plan revised from them. The table
 gives the case, its severity, the fix, and the run that covers it. A run
 marked *not built* does not exist yet and stands in the pending list of the
 sign-off configuration.
@@ -183,6 +184,83 @@ sign-off configuration.
        checked with mismatch beside the 0.3 % row.
      - regulation (vout_mean_*) at every corner, and ``make mismatch``
        (divider ratio, five seeds), built.
+   * - R17
+     - With a lag of 7.5 ns the loop ran eight codes and 37 mV at tt, and
+       the loop study needs both kd of 1.5 to 2 and a lag near 3 ns at tt
+       and ff_cold.
+     - serious
+     - The tau_D cap is withdrawn and the mean rows judge the shift. The
+       chain is to become two or three moderate-gain stages with a short
+       ramp delay.
+     - regulation and load_step at every corner and the lag bench, built.
+       kd is 1.6 (design notes, section 2.8). The moderate-gain chain was
+       built three times and failed its decisions (section 2.6), so the
+       ramp delay and lag rows stay open and tt and ff_cold hold four codes.
+   * - R18
+     - AZE opened stage 1 only 0.2 ns before AZ, and 0.1 fF between X1 and
+       AZE moved the trip by 3.6 mV.
+     - serious
+     - PHIxE ends part-way through its phase, timed from its own edge
+       through an rppd line, and stage 1 is rebuilt to settle in the rest.
+     - The recorded run of 0.1 fF between X1 and each phase line at tt and
+       ss_cold, built: AZE moves the trip by 0.08 and 0.06 mV (design notes,
+       section 3.6). The phase generator bench prints the release.
+   * - R19
+     - A large kd makes a dead band, and the supply tone at ss_cold rose to
+       10.3 and 18.0 mV with kd 2 and 3.
+     - serious
+     - kd is set last, from loop runs, with the tone at ss_cold as bound.
+     - supply_tone at every corner and the tone bench's code trace at
+       ss_cold, built (design notes, sections 2.8 and 2.9).
+   * - R20
+     - The auto-zero leaves kT/C on X1, 0.5 to 0.7 mV rms at VFB, against a
+       VFB step of 0.82 mV at ss_hot.
+     - moderate
+     - The datasheet gives the estimate, and a recorded noise run of the
+       held-load bench gives the codes it adds.
+     - The datasheet's estimate only. The recorded noise run is not built.
+   * - R21
+     - CLKC at 0.4 ns comes before the decision can reach the register, so
+       the CLK edge to current time stays near 2 ns at tt.
+     - serious
+     - CLKC stays where the controller's input constraints put it, and a
+       steering stage in the controller is to cut the time after the
+       decision.
+     - The lag bench prints the CLK edge to CLKC time at every corner, and
+       controller_flow stays met, built. The steering stage is not built.
+   * - R22
+     - The built stage 1 could not be released three time constants early
+       at ss_cold.
+     - serious
+     - Stage 1 is sized on paper at ss_cold with VIN 21 mV low before the
+       phase generator changes.
+     - The design notes' sizing of stage 1 (section 2.7), built: 1.88 ns
+       with stage 2 in auto-zero against 1.5 ns, so the release is 2.4
+       time constants. Missed.
+   * - R23
+     - The plan's own lag sum missed the 2 ns lag row at tt and ff_cold.
+     - serious
+     - The ramp delay is budgeted at 1.0 ns at tt and ff_cold.
+     - The lag bench (loop_lag), built. Missed, in the pending list.
+   * - R24
+     - The slow-corner budgets were set at 1.08 V, but the tone's trough
+       takes ss_cold to 1.059 V.
+     - moderate
+     - Ramp delay, stage 1's time constant and the release are benched
+       with VIN 21 mV low.
+     - The comparator bench runs its decisions and ramp at the corner's VIN
+       and 21 mV below it and prints the worse, and the phase generator
+       bench was run at 1.059 V, built.
+   * - R25
+     - The copies' difference worsens with a moderate stage 1 and kd 2,
+       because errors stored after stage 1 reach VFB weighted by
+       C_X1/(A1 C_P).
+     - moderate
+     - The difference is budgeted term by term, and a stage 2 that does not
+       fit is released with stage 1.
+     - offset (offset_pair_mv, 30 samples) and the design notes' budget
+       (section 3.6), built. Stage 2 is still released by AZ, so the row
+       stays open.
 
 2. Offset of the two copies
 ===========================
