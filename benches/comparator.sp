@@ -246,21 +246,26 @@ foreach low 0 21e-3
       let vhalf = v(vin)[0] / 2
       let held = -99
       let strobe = -99
+      let phase_start = -99
       meas tran held find v(cmp) at=33n
       meas tran strobe when v(cp)=vhalf fall=2
+      meas tran phase_start when v(cp)=vhalf rise=2
       let flips = $sign * (held - vhalf) lt 0
       if flips
         set early = $trial
         set found = 1
         set strobe_time = "$&strobe"
+        set start_time = "$&phase_start"
         linearize v(xdut.x1)
         let moved = $sign * (v(xdut.x1) - {$trip_plot}.x1_trip)
         let crossing = -99
-        let phase_start = -99
+        let moved_end = -99
         meas tran crossing when moved=0 cross=last from=16n to=$strobe_time
-        meas tran phase_start when v(cp)=vhalf rise=2
-        if crossing lt phase_start
-          let crossing = phase_start
+        meas tran moved_end find moved at=$strobe_time
+        if moved_end gt 0
+          if crossing lt $start_time
+            let crossing = $start_time
+          end
         end
         set crossing_time = "$&crossing"
       else

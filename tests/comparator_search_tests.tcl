@@ -69,13 +69,13 @@ foreach {name slow answer} {trough_slower 0.5 1.5 full_slower -0.3 1.0} {
     comparator_figure comparator_search.$name $found ramp_delay_ns $answer 0.1
 }
 
-# A delay longer than the compare phase. The lag of 10 ns sees a ramp that
-# began at 0 s, so at the strobe (28.94 ns) it trails the ramp by
-# 10 (1 - exp(-2.894)) = 9.45 ns.
+# A delay longer than the compare phase. The latest ramp that flips crosses
+# before CP rises, and a crossing before the phase counts from its start,
+# the rise of CP near 21.0 ns, to the strobe near 28.94 ns.
 if {[catch {comparator_run long_delay $ideal "offset=0.3m delay=10n"} found]} {
     record comparator_search.long_delay 0 $found
 } else {
-    comparator_figure comparator_search.long_delay $found ramp_delay_ns 9.45 0.1
+    comparator_figure comparator_search.long_delay $found ramp_delay_ns 7.94 0.1
 }
 
 # ------------------------------------------------------------------------------
