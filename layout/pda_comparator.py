@@ -14,6 +14,8 @@ import pya
 # within a group puts each sampled node (X1 to X3, Y1, Y2, VFB, P) beside as
 # many columns of a phase as of its complement in the same row, because a
 # phase kick left on X1 moves the trip by about 45 mV per fF.
+# Stage 1's diode-connected pair has Y1 on every terminal but its supply, so
+# it opens the group beside C12, away from the switches.
 
 MOS = [
     # name    type  w     l     right  gate   left
@@ -52,14 +54,16 @@ MOS = [
 
     "C12",
 
+    ("xn1d",  "n", 0.15, 1.20, "Y1",   "Y1",   "VSS"),
     ("xd1o",  "n", 0.50, 0.13, "Y1",   "AZEB", "Y1"),
-    ("xn1",   "n", 0.50, 0.40, "Y1",   "X1",   "VSS"),
+    ("xn1",   "n", 0.40, 0.40, "Y1",   "X1",   "VSS"),
     ("xs1",   "n", 1.00, 0.13, "Y1",   "AZE",  "X1"),
-    ("xd1",   "n", 0.51, 0.13, "X1",   "AZEB", "X1"),
+    ("xd1",   "n", 0.50, 0.13, "X1",   "AZEB", "X1"),
+    ("xp1d",  "p", 0.30, 1.20, "Y1",   "Y1",   "VIN"),
     ("xd1p",  "p", 0.50, 0.13, "Y1",   "AZE",  "Y1"),
-    ("xp1",   "p", 1.00, 0.40, "Y1",   "X1",   "VIN"),
+    ("xp1",   "p", 0.80, 0.40, "Y1",   "X1",   "VIN"),
     ("xs1b",  "p", 1.00, 0.13, "Y1",   "AZEB", "X1"),
-    ("xd1b",  "p", 0.51, 0.13, "X1",   "AZE",  "X1"),
+    ("xd1b",  "p", 0.50, 0.13, "X1",   "AZE",  "X1"),
 
     "CAPS",
 
@@ -83,7 +87,7 @@ CAP_GROUPS = [
     # name   top   bottom  units
     ("xcp", "X1", "P",    5),
     ("xca", "X1", "A",    1),
-    ("xcd", "X1", "VOUT", 3),
+    ("xcd", "X1", "VOUT", 8),
 ]
 C12 = ("xc12", "X2", "Y1", 3.2)
 C23 = ("xc23", "X3", "Y2", 4.4)
@@ -400,7 +404,9 @@ def pack(spans, lane_count):
     return assignment
 
 place(1 + len(PHASE_LANES) + len(FIXED_LANES))
-spans = spans_of(c for c in columns if c[0] not in FIXED_NETS + LOW_NETS)
+
+# ground has its own lanes
+spans = spans_of(c for c in columns if c[0] not in FIXED_NETS + LOW_NETS + ["VSS"])
 packed = None
 packed_count = 1
 while packed is None:
