@@ -16,9 +16,10 @@
 .param span=5m
 .param scale=100
 .param width=0.4n
-.param release={first + period / 2 - 3n}
-.param starta={first + period / 2 + read}
-.param startb={first + period + read}
+.param settle=3
+.param release={first + period / 2 - 3n + settle * period}
+.param starta={first + period / 2 + read + settle * period}
+.param startb={first + period + read + settle * period}
 .param current={1p * scale * span / width}
 
 * ------------------------------------------------------------------------------
@@ -98,7 +99,10 @@ bvfbb vfbb_src 0 v = {vref} + v(trialb) / {scale}
 rfba  vfba_src vfba 22.5k
 rfbb  vfbb_src vfbb 22.5k
 
-.tran 0.1n {first + steps * period + read + 1.5n}
+* The first stage's early phase is only about 2.5 ns of each auto-zero, so
+* X1 needs a few cycles to come from its power-up level into range. Both
+* copies decide on VFB at VREF for settle cycles before the search begins.
+.tran 0.1n {first + (steps + settle) * period + read + 1.5n}
 .save v(triala) v(trialb) v(cmpa) v(cmpb) v(clk)
 
 .control
@@ -109,7 +113,7 @@ rusage traniter tranpoints accept rejected
 * Trip points
 * ------------------------------------------------------------------------------
 * A trial at either end of the 13.3 mV range means that the trip point lies
-* outside it, and a run that stopped before the last step at 217.5 ns holds
+* outside it, and a run that stopped before the last step at 267.5 ns holds
 * no result. Neither gives a trip point.
 
 let last = length(time) - 1
@@ -118,7 +122,7 @@ let trip_b_mv = 1e3 * v(trialb)[last] / 100
 let range_mv = 13
 
 let searched = 0
-if time[last] > 217.5n & abs(trip_a_mv) < range_mv & abs(trip_b_mv) < range_mv
+if time[last] > 267.5n & abs(trip_a_mv) < range_mv & abs(trip_b_mv) < range_mv
   let searched = 1
   let offset_mv = max(abs(trip_a_mv), abs(trip_b_mv))
   let offset_pair_mv = abs(trip_a_mv - trip_b_mv)

@@ -93,8 +93,11 @@ xn2   Y2  X2   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1
 xp2   Y2  X2   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xs2   X2  AZ   Y2   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 20 kOhm at ss_cold, so X2 settles within the phase
 xs2b  X2  AZB  Y2   VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd2   X2  AZB  X2   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; half of xs2
-xd2b  X2  AZ   X2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The X2 dummies are trimmed below half of xs2. With stage 1's gain near 5,
+* stage 2's release reaches VFB weighted by about 1.4, and the trim nulls the
+* systematic part with the phase generator's own edges at tt.
+xd2   X2  AZB  X2   VSS sg13_lv_nmos w=0.88u l=0.13u ng=1 as=0.299p ad=0.299p ps=2.44u pd=2.44u   ; trimmed
+xd2b  X2  AZ   X2   VIN sg13_lv_pmos w=0.88u l=0.13u ng=1 as=0.299p ad=0.299p ps=2.44u pd=2.44u
 xd2o  Y2  AZB  Y2   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd2p  Y2  AZ   Y2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -26,7 +26,11 @@ namespace eval model {
     variable clockStart 2e-9
     variable period     16.667e-9
     variable phase      3e-9
-    variable pathCycles 6
+
+    # The forced VOUT falls to its rest between 40 and 70 ns, and the
+    # derivative weight counts up on that fall for a few decisions, so the
+    # step waits nine cycles for the code to return to 0.
+    variable pathCycles 9
 
     # The loop's step comes near the load_step bench's first one, after the
     # same start-up and with the same 0.15 us baseline.
