@@ -15,8 +15,9 @@ loads of 0.2 to 5 mA, from -40 to 125 C, on IHP SG13G2. Two copies of a
 switched-capacitor proportional-differential-and-averaging (PDA) comparator
 decide in ping-pong on a 60 MHz clock, so the loop takes a decision every
 half cycle (120 MHz). Each copy auto-zeroes its three inverter stages in one
-half cycle and weighs, in the other, the error of VFB against VREF, the change
-of VOUT since auto-zero ended, and a low-passed VFB. A thermometer up/down
+half cycle, releasing the first stage early so that the second stores what
+its release leaves, and weighs, in the other, the error of VFB against VREF,
+the change of VOUT since auto-zero ended, and a low-passed VFB. A thermometer up/down
 controller steps one unit of a 32-unit PMOS array on every decision. The
 controller's flip-flops are clocked in eight groups of four through kit clock
 gates, and only the groups at the code's edge see the clock. An rppd divider
@@ -43,11 +44,14 @@ The blocks are listed in the table below.
    * - Block
      - Contents
    * - pda_comparator (two copies)
-     - C_P 30 fF, C_D 18 fF (tau_D 9.6 ns), C_A 6 fF behind a 77 kOhm and
-       218 fF low-pass, three auto-zeroed inverter stages, transparent latch
+     - C_P 30 fF, C_D 48 fF (1.6 times C_P), C_A 6 fF behind a 77 kOhm and
+       218 fF low-pass, three auto-zeroed inverter stages (the first with a
+       diode-connected inverter beside it, released early), transparent
+       latch
    * - phase_generator
-     - cross-coupled NOR non-overlap generator, early phases for the stage
-       inputs, CLKC edge pulser and SEL
+     - cross-coupled NOR non-overlap generator, early phases that end a
+       fixed time after their own edge through an rppd line, CLKC edge
+       pulser and SEL
    * - wisp_ctrl
      - 32-bit thermometer shift register, 8 groups of 4 flip-flops behind
        sg13g2_lgcp_1 clock gates under four section gates, asynchronous
@@ -92,7 +96,9 @@ The IP has these pins.
    * - CLK
      - input
      - 60 MHz, VIN swing
-     - clock, 50 % duty, 100 ps edges, from a source of up to 200 Ohm
+     - clock, 50 % duty, 100 ps edges, from a source of up to 200 Ohm. The
+       pin also drives the early phases' 185 kOhm rppd line (about 27 fF),
+       which takes about 2.2 uA from the clock source at tt
    * - RST_N
      - input
      - VIN swing
