@@ -1852,3 +1852,82 @@ its cause and its fix.
      - The target wrote its testbench products into build/controller, the
        folder of the controller's cell netlist.
      - It writes into build/controller_bench.
+   * - phase_generator
+     - A single long-L inverter as the delay line's receiver drew 15.1 uA
+       in the block at tt, and its low trip made the two half cycles' early
+       phases end at 2.86 and 3.63 ns.
+     - Two receiver stages: a minimum inverter with long limiters in
+       series, then an inverter clocked by the inverted clock, which never
+       fights (section 2.5).
+   * - phase_generator
+     - The early phase's line driven from VIN would cost about 2 uA at tt
+       against 0.7 uA of headroom in the block's 15 uA budget.
+     - The line hangs on the CLK pin, and the datasheet gives the pin's
+       load (about 27 fF, 2.2 uA from the clock source at tt).
+   * - phase_generator
+     - The early gate moved onto PHI2 raised the PHI2/PHI2B skew from 1.2 to
+       22.6 ps at tt and 53.5 ps at ss_hot.
+     - Minimum holding inputs on the early gates and a 10 % larger PHI2
+       driver, 12.8 and 38.2 ps.
+   * - pda_comparator
+     - Three moderate-gain chains (two or three diode-loaded stages, a
+       transparent or a reset latch, a fast keeper pair) did not decide
+       1 mV at ss_cold or exceeded 27 uA.
+     - None is in the design (section 2.6). Open, with the lag rows.
+   * - pda_comparator
+     - The built stage 1 released early by the new PHIxE was still settling
+       when AZ opened stage 2, and the tone at ss_cold rose from 3.25 to
+       6.83 mV.
+     - Stage 1 with a diode-connected inverter beside it, which settles in
+       the release (section 2.7).
+   * - pda_comparator
+     - C12 at 10 fF met stage 1's 1.5 ns at ss_cold with VIN 21 mV low but
+       slowed the -1 mV decision to 5.83 ns there.
+     - C12 stays 16 fF, 1.88 ns against 1.5 ns. Open (section 2.7).
+   * - pda_comparator
+     - With stage 1's gain near 5, stage 2's release reached VFB weighted by
+       about 1.4, and the offset bench found both copies near +2.4 mV at tt
+       and +4.5 mV at ss_cold with half-size X2 dummies.
+     - X2 dummies trimmed to 0.88 um with the real phases, +0.37 and
+       +0.77 mV at tt (offset bench, nominal).
+   * - offset bench
+     - With the early phase only about 2.5 ns of each auto-zero, X1 took a
+       few cycles to come into range from its power-up level. The search's
+       first decisions at ss_cold were wrong, and it ran out of range at
+       +6.85 mV.
+     - Both copies decide for three cycles on VFB at VREF before the search
+       begins.
+   * - comparator bench
+     - The 20 mV VOUT step that forces the opposite first decision moved X1
+       three times as far with C_D at 60 fF as with 18 fF.
+     - A 6 mV step, about VOUT's change per decision in the loop.
+   * - comparator bench
+     - The ramp search found no flip inside 19 to 30 ns, because the
+       comparator needs VFB past its trip before its compare phase begins.
+     - The window opens at 8 ns, and a crossing before the phase counts
+       from its start when X1 ends past its trip level.
+   * - comparator bench
+     - A measure taken after ``linearize`` read a vector of the transient
+       plot, which the new plot lacks, and the failed measure voided the
+       run.
+     - The measure is taken before ``linearize`` and kept in a variable.
+   * - model bench
+     - The forced VOUT's fall to its rest counted up for a few decisions
+       through the larger derivative weight, and the code still moved in
+       the two periods before the step at tt.
+     - The step waits nine cycles instead of six.
+   * - pda_comparator layout
+     - Ground was packed into a shared lane that no column reached, which
+       left a floating 134 um Metal3 wire of 21.8 fF coupling A to VREF.
+     - Ground keeps its own lanes only.
+   * - pda_comparator layout
+     - Extracted, the trip lies near -7.4 mV at tt, from X2's 0.066 fF more
+       coupling to AZ than to AZB, which stage 1's gain near 5 no longer
+       divides down (31 as built).
+     - Open. Stage 2's devices must be reordered for X2's phase columns
+       (pending comparator_decision).
+   * - lag bench
+     - At ss_cold the comparator's decision flips with X1 still short of
+       its level in the trip run, so the comparator bench prints no ramp
+       delay there and the lag bench stops.
+     - Open, within the pending lag rows.
