@@ -218,7 +218,8 @@ sign-off configuration.
      - moderate
      - The datasheet gives the estimate, and a recorded noise run of the
        held-load bench gives the codes it adds.
-     - The datasheet's estimate only. The recorded noise run is not built.
+     - Not built. Neither the datasheet's estimate from .noise nor the
+       recorded noise run exists yet (pending noise_estimate).
    * - R21
      - CLKC at 0.4 ns comes before the decision can reach the register, so
        the CLK edge to current time stays near 2 ns at tt.
