@@ -96,8 +96,8 @@ xs2b  X2  AZB  Y2   VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * The X2 dummies are trimmed below half of xs2. With stage 1's gain near 5,
 * stage 2's release reaches VFB weighted by about 1.4, and the trim nulls the
 * systematic part with the phase generator's own edges at tt.
-xd2   X2  AZB  X2   VSS sg13_lv_nmos w=0.88u l=0.13u ng=1 as=0.299p ad=0.299p ps=2.44u pd=2.44u   ; trimmed
-xd2b  X2  AZ   X2   VIN sg13_lv_pmos w=0.88u l=0.13u ng=1 as=0.299p ad=0.299p ps=2.44u pd=2.44u
+xd2   X2  AZB  X2   VSS sg13_lv_nmos w=0.86u l=0.13u ng=1 as=0.292p ad=0.292p ps=2.4u pd=2.4u   ; trimmed
+xd2b  X2  AZ   X2   VIN sg13_lv_pmos w=0.86u l=0.13u ng=1 as=0.292p ad=0.292p ps=2.4u pd=2.4u
 xd2o  Y2  AZB  Y2   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd2p  Y2  AZ   Y2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
