@@ -12,8 +12,9 @@ vvin vin_src 0 {vdd}
 * VOUT forced
 * ------------------------------------------------------------------------------
 * VOUT rests at top, where every decision counts down, and falls from start
-* at 0.1 mV/ns, slow enough that the derivative cap adds under 2 mV. The
-* parameters top, start and stop come from the script that runs this deck.
+* at 0.1 mV/ns, slow beside the decisions, although the derivative cap moves
+* the level found by a few millivolts at this slope. The parameters top,
+* start and stop come from the script that runs this deck.
 
 vhold hold_src 0 pwl(0 {top} {start} {top} {stop} {top - 1e5 * (stop - start)})
 rhold hold_src vout 0.2

@@ -546,7 +546,7 @@ monotonically with kd (6.41 mV at 1.2, 5.34 mV at 1.6), because it depends
 on where the three-code pattern sits against the tone in each run. C_D is
 48 fF (kd 1.6), inside the plan's range of 1.5 to 2. At ss_cold and ss_hot
 the loop holds three codes (1.99 and 4.40 mV), and the load step recovers
-within 0.07 us at every corner (section 6.4 of the datasheet gives the final
+within 0.08 us at every corner (the datasheet, section 4, gives the final
 figures).
 
 2.9 Code traces before and after

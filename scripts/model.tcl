@@ -38,10 +38,13 @@ namespace eval model {
     variable baseline   0.15e-6
     variable window     80e-9
 
-    # slow ramp through the trip, and the rest above it
+    # Slow ramp through the trip, and the rest above it. The ramp starts
+    # 100 ns after the reset release, because at ss_cold the first stage's
+    # short early phases take a few cycles to bring X1 into range, and the
+    # first decisions count up from where the power-up left it.
     variable tripTop   0.910
-    variable tripStart 80e-9
-    variable tripStop  220e-9
+    variable tripStart 120e-9
+    variable tripStop  260e-9
     variable margin    2e-3
 
     variable nominal 0.9
