@@ -28,9 +28,10 @@ namespace eval model {
     variable phase      3e-9
 
     # The forced VOUT falls to its rest between 40 and 70 ns, and the
-    # derivative weight counts up on that fall for a few decisions, so the
-    # step waits nine cycles for the code to return to 0.
-    variable pathCycles 9
+    # derivative weight counts up on that fall (at ss_cold also the first
+    # decisions after the reset release), so the step waits twelve cycles
+    # for the code to return to 0.
+    variable pathCycles 12
 
     # The loop's step comes near the load_step bench's first one, after the
     # same start-up and with the same 0.15 us baseline.
