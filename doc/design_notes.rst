@@ -191,7 +191,13 @@ bench, schematic, 3 us window at commit e62b652). No row of the
 specification bounds this overshoot, but a user of the rail will see it.
 The bench now opens its 0.2 mA window late enough to judge the settled
 level, which is a fix of the bench only. The cause in the design, the lag,
-is the same as that of the limit cycle and stays open.
+is the same as that of the limit cycle and stays open. The regulation bench
+now prints the peak of VOUT from the reset release to the end of the 0.2 mA
+load, and the project's row startup_peak holds it to 0.99 V, 10 % over the
+rail, at every corner, because the logic on the rail sees it. With the
+rebuilt stage 1 and kd 1.6 it is 1.10 V at tt, 1.12 V at ff_cold and 1.02 V
+at the slow corners (regulation bench, schematic, working copy of commit
+a96911d), against 1.15 and 1.21 V before, and the row stands open.
 
 More lead did not help while the comparator's delay is near 6 ns. With C_D
 at 24 fF and 28 fF (tau_D 12.8 and 14.9 ns, the second at the 15 ns cap of
