@@ -17,45 +17,46 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
 
 ## 1 Results
 
-The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic of every block, with the routed controller's CLKC to EN delays in its co-simulation, and the quiescent bench runs the routed controller as kit cells at transistor level. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit 00db7da (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives every corner.
+The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic of every block, with the routed controller's CLKC to EN delays in its co-simulation, and the quiescent bench runs the routed controller as kit cells at transistor level. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit 5d50b32 (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives every corner.
 
 | Row | Limit | Typical (tt) | Worst, where | View | Status |
 |---|---|---|---|---|---|
-| vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9032 V | 0.9061 V, ss_cold | schematic | met |
-| vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.9021 V | 0.9040 V, ss_cold | schematic | met |
-| vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.9018 V | 0.9049 V, ss_hot | schematic | met |
-| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 37.0 mV | 37.0 mV, tt (16.2 mV ff_cold) | schematic, extracted comparator not in the loop | pending |
-| dither_5m, codes visited at 5 mA | 3 at most | 8 | 8, tt | schematic, extracted comparator not in the loop | pending |
-| startup, reset release to settled at 0.2 mA | 5 us at most | 1.35 us | 1.44 us, ff_cold | schematic | met |
-| droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 37.7 mV | 37.7 mV, tt | schematic | met |
-| recovery, back within 15 mV | 0.5 us at most | 0.547 us | 0.547 us, tt (0.505 us ff_cold) | schematic | pending |
-| supply_tone, 1 MHz on VOUT for 20 mV on VIN at 5 mA | 6 mV at most | 1.80 mV | 3.25 mV, ss_cold | schematic | met |
-| offset, after auto-zero, 30 mismatch samples | 3 mV at most | 1.75 mV worst sample | 1.75 mV, tt | schematic, extracted comparator not in the loop | met on the schematic |
-| az_stability, phase margin of each auto-zero loop | 60 deg at least | 93.1 deg | 81.5 deg, ss_cold | schematic | met |
-| function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.9016 V | 0.9016 V, tt | schematic | met |
-| function, the same at every corner | 0.885 to 0.915 V | 0.9016 V | 0.9044 V, ss_cold | schematic | met |
-| quiescent, VIN current at no load, every block | 120 uA at most | 106.7 uA | 106.7 uA, tt | schematic, controller as routed kit cells | met |
-| model_droop, model against transistors | 15 % at most | 44.6 % | 44.6 %, tt (11.0 % ss_cold) | model and schematic | pending |
-| efficiency (stretch), model at 5 mA | 97 % at least | 98.4 % | 97.3 %, ff_cold | model, controller left out | printed only |
+| vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9019 V | 0.8969 V, ss_cold | schematic | met |
+| vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.8991 V | 0.8950 V, ss_cold | schematic | met |
+| vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.8999 V | 0.8949 V, ss_cold | schematic | met |
+| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 11.1 mV | 15.1 mV, ff_cold | schematic, extracted comparator not in the loop | met on the schematic |
+| dither_5m, codes visited at 5 mA | 3 at most | 4 | 4, tt, ss_hot and ff_cold | schematic, extracted comparator not in the loop | pending |
+| startup, reset release to settled at 0.2 mA | 5 us at most | 1.13 us | 1.13 us, tt | schematic | met |
+| startup_peak, VOUT's peak after reset (project row) | 0.99 V at most | 1.102 V | 1.117 V, ff_cold | schematic | pending |
+| droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 16.4 mV | 33.9 mV, ss_hot | schematic | met |
+| recovery, back within 15 mV | 0.5 us at most | 0.036 us | 0.080 us, ss_hot | schematic | met |
+| supply_tone, 1 MHz on VOUT for 20 mV on VIN at 5 mA | 6 mV at most | 2.28 mV | 4.62 mV, ss_cold | schematic | met |
+| offset, after auto-zero, 30 mismatch samples | 3 mV at most | 2.72 mV worst sample | 2.72 mV, tt | schematic, extracted comparator not in the loop | met on the schematic |
+| az_stability, phase margin of each auto-zero loop | 60 deg at least | 99.7 deg | 90.4 deg, ss_cold | schematic | met |
+| function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.8995 V | 0.8995 V, tt | schematic | met |
+| function, the same at every corner | 0.885 to 0.915 V | 0.8995 V | 0.8941 V, ss_cold | schematic | met |
+| quiescent, VIN current at no load, every block | 120 uA at most | 106.8 uA | 106.8 uA, tt | schematic, controller as routed kit cells | met |
+| model_droop, model against transistors | 15 % at most | 49.8 % | 68.8 %, ss_cold (14.4 % ss_hot) | model and schematic | pending |
+| efficiency (stretch), model at 5 mA | 97 % at least | 98.3 % | 97.1 %, ff_cold | model, controller left out | printed only |
 | controller_bench, testbench failures | 0 at most | 0 | 0 | RTL on the loop model | met |
 | controller_reset, unknown outputs after reset | 0 at most | 0 | 0 | RTL and netlist of kit cells | met |
 | controller_setup, worst setup slack, slow and fast | 0 ns at least | +0.088 ns | +0.088 ns, slow | routed | met |
 | controller_hold, worst hold slack, slow and fast | 0 ns at least | +0.197 ns | +0.197 ns, fast | routed | met |
 | controller_route, router violations | 0 at most | 0 | 0 | routed | met |
-| controller_supply, the controller's share (project row) | 35 uA at most | 24.8 uA | 24.8 uA, tt | routed kit cells | met |
+| controller_supply, the controller's share (project row) | 30 uA at most | 24.7 uA | 24.7 uA, tt | routed kit cells | met |
 | vout_capacitance, capacitance on VOUT at 10 MHz (project row) | 0.9 nF at least | 1.002 nF | 0.902 nF, ff_cold | schematic | met |
-| phase_gap, non-overlap gap (block budget) | 0.3 to 1 ns | 0.508 ns | 0.339 ns ff_cold, 0.800 ns ss_cold | schematic | met |
-| phase_supply, phase generator current (block budget) | 15 uA at most | 14.3 uA | 14.3 uA, tt | schematic | met |
-| comparator_supply, one copy (block budget) | 27 uA at most | 24.6 uA | 24.6 uA, tt | schematic | met |
-| comparator_resolve, 1 mV either way (block budget) | 5 ns at most | 2.49 ns | 3.94 ns, ss_cold | schematic | met |
+| phase_gap, non-overlap gap (block budget) | 0.3 to 1 ns | 0.494 ns | 0.331 ns ff_cold, 0.786 ns ss_cold | schematic | met |
+| phase_supply, phase generator current (block budget) | 15 uA at most | 14.7 uA | 14.7 uA, tt | schematic | met |
+| comparator_supply, one copy (block budget) | 27 uA at most | 23.6 uA | 23.6 uA, tt | schematic | met |
+| comparator_resolve, 1 mV either way (block budget) | 5 ns at most | 1.21 ns | 3.22 ns, ss_cold | schematic, +1 mV only (see pending comparator_minus_1mv) | met for +1 mV |
 | unit_current, one array unit (block budget) | 610 uA at most | 375 uA | 596 uA, ff_cold | schematic | met |
 | array_trough, whole array at VIN 21 mV low (block budget) | 5.4 mA at least | 10.96 mA | 5.48 mA, ss_hot | schematic | met |
 | divider_ratio, error against 0.5 (block budget) | within 0.3 % | -0.0001 % | -0.0001 %, all | schematic | met |
-| offset_pair, difference of the copies at VFB, 30 samples | 0.5 mV at most | 2.43 mV worst sample | 2.43 mV, tt | schematic | pending |
-| loop_lag, comparator ramp delay plus CLK edge to current | 2 ns at most | 7.52 ns | 7.52 ns, tt | schematic | pending |
-| loop_lag_slow, the same at the slow corners | 2.5 ns at most | | 8.33 ns, ss_hot | schematic | pending |
-| comparator_supply (drawn block), one copy | 27 uA at most | 26.4 uA | 26.4 uA, tt | extracted | met |
-| comparator_decision (drawn block), 1 mV either way | decided | -1 mV missed | tt, ss_cold and ss_hot (ff_cold decided) | extracted | pending |
+| offset_pair, difference of the copies at VFB, 30 samples | 0.5 mV at most | 2.72 mV worst sample | 2.72 mV, tt | schematic | pending |
+| loop_lag, comparator ramp delay plus CLK edge to current | 2 ns at most | 9.89 ns | 9.89 ns, tt (7.14 ns ff_cold) | schematic | pending |
+| loop_lag_slow, the same at the slow corners | 2.5 ns at most | | no figure at ss_cold or ss_hot | schematic | pending |
+| comparator_supply (drawn block), one copy | 27 uA at most | 24.98 uA | 24.98 uA, tt | extracted | met |
+| comparator_decision (drawn block), 1 mV either way | decided | not decided | no decision at any corner | extracted | pending |
 
 ## 2 Pins
 
@@ -84,7 +85,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 | `make spread` | Runs the power array alone at ss_hot, ss_cold and ff_cold and prints the unit currents |
 | `make png` | Redraws `doc/pda_comparator_layout.png` from the comparator's layout |
 | `make plots` | Redraws the datasheet's curves in `doc/plots/` from a finished `signoff run` of `signoff/wisp_rail.toml` (`PLOT_RUN` names another run's spec folder) |
-| `make trace` | Runs the loop at 5 mA at tt and ff_cold and writes the code after each decision to `trace.txt` |
+| `make trace` | Runs the loop at 5 mA at tt and ff_cold and writes the code after each decision to `trace.txt` (the supply tone bench writes the same for its judged periods) |
 | `make sweep` | Sweeps the held load from 0.2 to 5 mA at ff_cold and records ripple and codes at each load |
 | `make mismatch` | Runs the 5 mA loop and the divider with mismatch, five fixed seeds at tt, ss_hot and ff_cold |
 | `make crossed` | Runs each block's shortest bench at six crossed corners of the operating ranges |
