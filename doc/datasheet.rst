@@ -153,7 +153,7 @@ the trough of a 20 mV supply tone.
 =============================
 
 The table gives each figure at the four corners with its limit. Every
-figure comes from the clean-clone CI run of commit 00db7da (``signoff run``
+figure comes from the clean-clone CI run of commit 5d50b32 (``signoff run``
 of the regulator's configuration), from the schematic of every block with
 the routed controller's delays in its co-simulation, except the quiescent
 current, which runs the routed controller as kit cells at transistor level.
@@ -171,82 +171,88 @@ A figure that misses its limit is marked with an asterisk.
      - ff_cold
    * - Mean VOUT at 0.2 mA (V)
      - 0.885 to 0.915
-     - 0.9032
-     - 0.9061
-     - 0.9049
-     - 0.9052
+     - 0.9019
+     - 0.8969
+     - 0.9034
+     - 0.9004
    * - Mean VOUT at 1 mA (V)
      - 0.885 to 0.915
-     - 0.9021
-     - 0.9040
-     - 0.9038
-     - 0.9012
+     - 0.8991
+     - 0.8950
+     - 0.9032
+     - 0.9008
    * - Mean VOUT at 5 mA (V)
      - 0.885 to 0.915
-     - 0.9018
-     - 0.9039
-     - 0.9049
-     - 0.9032
+     - 0.8999
+     - 0.8949
+     - 0.8999
+     - 0.8989
    * - Ripple at 5 mA, peak to peak (mV)
      - 20 at most
-     - 37.0 *
-     - 9.3
-     - 8.3
-     - 16.2
+     - 11.1
+     - 2.1
+     - 5.6
+     - 15.1
    * - Codes visited at 5 mA
      - 3 at most
-     - 8 *
-     - 5 *
-     - 5 *
+     - 4 *
+     - 3
+     - 4 *
      - 4 *
    * - Start-up, reset release to settled at 0.2 mA (us)
      - 5 at most
-     - 1.35
-     - 0.88
-     - 0.88
-     - 1.44
+     - 1.13
+     - 0.76
+     - 0.72
+     - 1.05
+   * - Peak of VOUT after reset (V)
+     - 0.99 at most
+     - 1.102 *
+     - 1.023 *
+     - 1.020 *
+     - 1.117 *
    * - Droop, 1 to 2 mA in 10 ns, worst of four phases (mV)
      - 80 at most
-     - 37.7
-     - 31.3
-     - 35.6
-     - 19.6
+     - 16.4
+     - 33.1
+     - 33.9
+     - 21.4
    * - Recovery to within 15 mV (us)
      - 0.5 at most
-     - 0.547 *
-     - 0.082
-     - 0.231
-     - 0.505 *
+     - 0.036
+     - 0.078
+     - 0.080
+     - 0.040
    * - 1 MHz on VOUT for 20 mV at 1 MHz on VIN, 5 mA (mV)
      - 6 at most
-     - 1.80
-     - 3.25
-     - 1.59
-     - 1.15
+     - 2.28
+     - 4.62
+     - 3.35
+     - 3.03
    * - Comparator offset after auto-zero, 30 mismatch samples (mV)
      - 3 at most
-     - 1.75 worst
+     - 2.72 worst
      -
      -
      -
    * - Quiescent current, no load, clock running (uA)
      - 120 at most
-     - 106.7
+     - 106.8
      -
      -
      -
    * - Controller's share of it (uA)
-     - 35 at most
-     - 24.8
+     - 30 at most
+     - 24.7
      -
      -
      -
    * - Current efficiency at 5 mA, model, controller left out (%)
      - 97 at least (stretch)
-     - 98.4
+     - 98.3
      - 99.2
      - 98.9
-     - 97.3
+     - 97.1
    * - Capacitance on VOUT at 10 MHz (nF)
      - 0.9 at least
      - 1.002
@@ -261,10 +267,10 @@ A figure that misses its limit is marked with an asterisk.
      - 596
 
 The output capacitance is at its lowest corner at ss_cold, ss_hot and
-ff_cold, so those corners show 0.90 nF. The ripple at tt is that of an
-eight-code cycle into which the 5 mA loop falls with the controller's
-typical delay, and the codes visited exceed three at every corner, from the
-loop's lag (section 11).
+ff_cold, so those corners show 0.90 nF. The loop holds three codes at
+ss_cold and four elsewhere, from the comparator's delay (section 11). The
+quiescent figure leaves out the clock source's charge of the early phases'
+line on the CLK pin, about 2.2 uA at tt (section 2).
 
 5. Error budget
 ===============
@@ -286,23 +292,24 @@ largest.
        segments (divider bench, schematic, commit a2e51e1)
      - 0.5
    * - Comparator offset
-     - 1.75 mV at VFB, worst of 30 mismatch samples (offset bench,
-       schematic, CI run of commit 00db7da), doubled
+     - 2.72 mV at VFB, worst of 30 mismatch samples (offset bench,
+       schematic, CI run of commit 5d50b32), doubled
        by the divider and raised by 1.14 by the sampling caps' charge through
        the divider and the reference source
-     - 4.0
+     - 6.2
    * - Dither
      - the limit cycle's mean shift, Iu / (2 C f), 0.60 mA, 0.90 nF, 120 MHz
      - 2.8
    * - Derivative lead
-     - tau_D times half a unit's slope, 9.6 ns x 0.5 x 0.66 mV/ns
-     - 3.2
+     - budgeted, as the architecture does since the derivative weight was
+       raised to 1.6, and judged by the mean rows
+     - 5.0
    * - Sum
      -
-     - 10.5
+     - 14.5
 
 The sum lies within the specification's 15 mV. The measured means in
-section 4 lie from +1.2 to +6.1 mV above 0.9 V, with the comparators'
+section 4 lie from -5.1 to +3.4 mV about 0.9 V, with the comparators'
 nominal offset and without mismatch. The offset of the drawn comparator is
 not in this budget, because its extracted netlist is not in the loop
 benches (section 11).
@@ -312,7 +319,7 @@ benches (section 11).
 
 The curves of this section are drawn by scripts/datasheet_plots.py
 (``make plots``) from the waveforms and figures of the clean-clone CI run of
-commit 00db7da, on the schematic with the routed controller's delays.
+commit 5d50b32, on the schematic with the routed controller's delays.
 
 6.1 Load step
 -------------
@@ -328,10 +335,10 @@ section 4. The curve below shows the first step at every corner.
 ------------
 
 After RST_N is released the code climbs one unit a decision from 0, and
-VOUT overshoots to about 1.15 V at tt and 1.21 V at ff_cold at 0.2 mA
-(regulation bench, schematic, CI run of commit 00db7da, read off the curve)
-before the code returns and the load and divider bring VOUT back. The
-overshoot lasts about 1.2 us and stays below VIN. Every load on VOUT must
+VOUT overshoots to 1.10 V at tt and 1.12 V at ff_cold at 0.2 mA
+(regulation bench, schematic, CI run of commit 5d50b32) before the code
+returns and the load and divider bring VOUT back. The overshoot lasts about
+1 us, stays below VIN and misses the project's 0.99 V row. Every load on VOUT must
 therefore stand VIN for that time after reset. The start-up time from reset
 release until VOUT stays within 15 mV of its settled mean is given in
 section 4.
@@ -375,6 +382,8 @@ One clock cycle runs as the table below gives.
      - from the end of the non-overlap gap to the falling CLK edge
    * - CLKC pulse, the counter takes CMPA
      - 0.79 ns after the edge at tt
+   * - PHI1E ends, copy A's first stage is released
+     - 2.35 ns after PHI1 rises at tt, 5.5 ns before PHI1 ends
    * - CLK falls, latch B holds CMPB
      - half a period
    * - CLKC pulse, the counter takes CMPB
@@ -394,37 +403,64 @@ The figures that bound this sequence are given in the table below.
      - ss_hot
      - ff_cold
    * - Non-overlap gap between PHI1 and PHI2 (ns), 0.3 to 1
-     - 0.51
-     - 0.80
-     - 0.77
-     - 0.34
-   * - Comparator resolve, 1 mV at VFB (ns), 5 at most
-     - 2.49
-     - 3.94
-     - 3.01
-     - 2.02
+     - 0.49
+     - 0.78
+     - 0.75
+     - 0.33
+   * - Early phase, PHIx rise to PHIxE fall (ns)
+     - 2.35
+     - 2.78 to 2.86
+     - 2.55 to 2.69
+     - 2.10 to 2.15
+   * - First stage's release, PHIxE fall to PHIx fall (ns)
+     - 5.47 to 5.50
+     - 4.68 to 4.78
+     - 4.90 to 5.02
+     - 5.84 to 5.91
+   * - CLK edge to CLKC (ns)
+     - 0.82
+     - 1.19
+     - 1.12
+     - 0.59
+   * - Comparator resolve, +1 mV at VFB (ns), 5 at most
+     - 1.21
+     - 3.22
+     - 2.36
+     - 0.55
    * - CLKC to EN, routed controller (ns)
      - 0.58
      - 0.90
      - 0.90
      - 0.39
    * - CLK edge to array current step (ns)
-     - 1.98
-     - 2.88
-     - 2.81
-     - 1.40
+     - 1.95
+     -
+     -
+     - 1.43
+   * - Comparator ramp delay (ns)
+     - 7.94
+     -
+     -
+     - 5.71
    * - Loop lag (ns), 2 at tt and ff_cold, 2.5 at ss
-     - 7.52 *
-     - 7.42 *
-     - 8.33 *
-     - 6.02 *
+     - 9.89 *
+     - none *
+     - none *
+     - 7.14 *
 
-The gap, the resolve time and the lag come from the phase generator,
-comparator and lag benches of the CI run of commit 00db7da (schematic). The
-CLKC to EN delay is that of the library corner nearest each corner's supply
-in the routed controller. The loop lag is the comparator's delay through its
-trip on a ramp plus the CLK edge to current time, and it misses its budget
-at every corner.
+The gap, the early phase and the release come from the phase generator
+bench, the resolve time and ramp delay from the comparator bench, and the
+lag from the lag bench, all in the CI run of commit 5d50b32 (schematic).
+The CLK edge to CLKC time at ss_cold and ss_hot is the phase generator
+bench's clkc_delay_ns, because the lag bench stops there. The CLKC to EN
+delay is that of the library corner nearest each corner's supply in the
+routed controller. The loop lag is the comparator's delay through its trip
+on a ramp plus the CLK edge to current time. It misses its budget at tt and
+ff_cold, and at the slow corners the comparator's decision flips with X1
+still short of its trip level, so no ramp delay is printed there. With the
+bench's ideal phases the comparator misses its -1 mV decision at every
+corner (trip near -2.2 mV), because its stage 2 dummies are trimmed against
+the phase generator's own edges, so the resolve time is that of +1 mV.
 
 8. Controller
 =============
@@ -442,7 +478,7 @@ clock to its two group gates when one of them is enabled. RST_N clears every
 flip-flop asynchronously.
 
 The controller's figures are given in the table below, all from the
-clean-clone CI run of commit 00db7da. The timing comes from OpenSTA on the
+clean-clone CI run of commit 5d50b32. The timing comes from OpenSTA on the
 routed design with a 5 % derate, the current from the quiescent bench,
 which runs the routed controller as kit cells at transistor level, and the
 testbench figures from the RTL and the netlist of kit cells in Icarus.
@@ -470,7 +506,7 @@ testbench figures from the RTL and the netlist of kit cells in Icarus.
      - 0.905, 0.581, 0.385 ns
      - controller_flow
    * - Supply current at tt, 120 MHz CLKC, no load
-     - 24.8 uA
+     - 24.7 uA
      - quiescent, schematic with the routed cells
    * - Testbench failures, unknown outputs after reset
      - 0, 0
@@ -495,7 +531,7 @@ on VOUT and Iu the unit current at the VOUT of the droop's peak. Each
 parameter is fitted from block runs of the schematic at the corner, for a
 1 to 2 mA step whose 10 ns edge starts 3 ns after a rising CLK edge. The
 table gives the fits and the comparison with a transistor run of the whole
-loop with the same step (model bench, CI run of commit 00db7da).
+loop with the same step (model bench, CI run of commit 5d50b32).
 
 .. list-table::
    :header-rows: 1
@@ -516,39 +552,42 @@ loop with the same step (model bench, CI run of commit 00db7da).
      - 374
      - 1.24
      - 16.8
-     - 30.4
-     - 44.6 *
+     - 33.5
+     - 49.8 *
    * - ss_cold
      - 0.902
      - 120.0
-     - 0.86
+     - 0.87
      - 203
      - 1.13
      - 27.7
-     - 31.1
-     - 11.0
+     - 16.4
+     - 68.8 *
    * - ss_hot
      - 0.902
      - 120.0
      - 0.86
      - 197
      - 1.09
-     - 28.2
-     - 31.5
-     - 10.3
+     - 28.3
+     - 33.0
+     - 14.4
    * - ff_cold
      - 0.902
      - 120.0
-     - 0.69
+     - -0.31
      - 596
      - 1.42
-     - 13.9
-     - 14.5
-     - 4.3
+     - 4.8
+     - 14.7
+     - 66.9 *
 
-The model holds for a loop at rest at its level. At tt the 1 mA loop runs a
-seven-code limit cycle, and at the step the counter is heading down with
-VOUT about 16 mV above its mean, so the model gives about half the droop.
+The model holds for a loop at rest at its level, with no derivative term.
+With the derivative weight at 1.6 the comparators answer the forced fall of
+the latency run before its proportional part does (a latency of -0.31
+decisions at ff_cold), and the weight cuts the transistor droop at ss_cold,
+so the equation misses at three corners. At tt the step meets the loop's
+four-code cycle.
 The efficiency is the load current over the load plus the quiescent
 currents of the analog blocks, the divider and the array drivers at the
 5 mA code. It leaves out the controller (24.8 uA at tt), which would take
@@ -558,11 +597,13 @@ the tt figure to 97.9 %.
 ==========
 
 The PDA comparator is drawn in KLayout from the kit's PCells with its own
-wires (120.3 x 31.7 um). It passes the kit's DRC and LVS, and its extracted
-netlist is judged in its own configuration (CI run of commit 00db7da): it
-draws 26.4 uA at tt against 27 uA, and misses its 1 mV decision at tt,
-ss_cold and ss_hot. The controller is placed and
-routed by the kit's stock OpenROAD flow. The other blocks are not drawn.
+wires (138.5 x 31.2 um). It passes the kit's DRC and LVS, and its extracted
+netlist is judged in its own configuration (CI run of commit 5d50b32): it
+draws 25.0 uA at tt against 27 uA, and makes no 1 mV decision at any
+corner, because X2 couples 0.066 fF more to AZ than to AZB, which the
+rebuilt stage 1's gain near 5 no longer divides down. The controller is
+placed and routed by the kit's stock OpenROAD flow. The other blocks are
+not drawn.
 
 .. image:: pda_comparator_layout.png
    :alt: Layout of the PDA comparator
@@ -571,9 +612,12 @@ routed by the kit's stock OpenROAD flow. The other blocks are not drawn.
 ==============
 
 Every row that is not met stands in the sign-off's pending list with its
-figure and its reason. The regulator's loop lag, from the comparator's
-saturating stages, is the cause of most of them: the 5 mA loop visits four
-to eight codes against three, and the tt loop at 5 mA can fall into an
-eight-code cycle of 37 mV. The drawn comparator's extracted netlist misses
-its 1 mV decision and is not in the loop benches, so every loop figure of
-this datasheet comes from the comparator's schematic.
+figure and its reason. The comparator's delay is the cause of most of them:
+its decision reflects VFB from before its compare phase begins, so the loop
+lag is near 10 ns at tt, the 5 mA loop visits four codes at tt, ss_hot and
+ff_cold against three, VOUT peaks at 1.10 to 1.12 V after reset, and the
+loop model, which has no derivative term, misses the transistors at three
+corners. The copies' difference is 2.72 mV worst against 0.5 mV. The drawn
+comparator's extracted netlist makes no decision and is not in the loop
+benches, so every loop figure of this datasheet comes from the comparator's
+schematic. No noise estimate is given yet.
