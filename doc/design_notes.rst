@@ -131,6 +131,20 @@ of 100 ps, the CLK edge to current time became 1.98 ns at tt, 1.40 ns at
 ff_cold, 2.88 ns at ss_cold and 2.81 ns at ss_hot, and the lag 7.52, 6.02,
 7.42 and 8.33 ns (lag bench, clean-clone CI run of commit 00db7da).
 
+With the rebuilt stage 1, its early release and kd 1.6, the comparator
+bench runs its ramp at the corner's VIN and 21 mV below it, and counts a
+ramp that crossed before the compare phase from the phase's start. Its
+ramp delay is 7.94 ns at tt (the whole compare phase) and 5.71 ns at
+ff_cold, and the lag 9.89 and 7.14 ns, with 1.95 and 1.43 ns from the CLK
+edge to the current step and CLKC 0.82 and 0.59 ns after the edge (lag
+bench, clean-clone CI run of commit 5d50b32). At ss_cold and ss_hot the
+decision flips while X1 is still short of its level in the trip run, so no
+ramp delay is printed and the lag bench stops there (with half-size X2
+dummies ss_hot gave 2.27 and 5.06 ns, working copy of commit c60712f). The
+comparator now needs VFB past its trip before the phase begins, which the
+limit cycle at 5 mA provides, so the loop's rows improved although the
+bench's lag grew (section 2.8).
+
 2.3 Code trace at 5 mA
 ----------------------
 
@@ -196,8 +210,8 @@ now prints the peak of VOUT from the reset release to the end of the 0.2 mA
 load, and the project's row startup_peak holds it to 0.99 V, 10 % over the
 rail, at every corner, because the logic on the rail sees it. With the
 rebuilt stage 1 and kd 1.6 it is 1.10 V at tt, 1.12 V at ff_cold and 1.02 V
-at the slow corners (regulation bench, schematic, working copy of commit
-a96911d), against 1.15 and 1.21 V before, and the row stands open.
+at the slow corners (regulation bench, schematic, clean-clone CI run of
+commit 5d50b32), against 1.15 and 1.21 V before, and the row stands open.
 
 More lead did not help while the comparator's delay is near 6 ns. With C_D
 at 24 fF and 28 fF (tau_D 12.8 and 14.9 ns, the second at the 15 ns cap of
@@ -635,6 +649,15 @@ the 3 mV row, and a difference between the copies from 0.01 to 1.49 mV with
 a sigma of 0.43 mV. With the bottom plates released by CP (CI run of commit
 9c7e764) it gave 0.17 to 1.75 mV, and 0.04 to 2.43 mV with a sigma of
 0.49 mV, 17 samples over the 0.5 mV row.
+
+With the rebuilt stage 1 and the X2 dummies trimmed to 0.86 um, the 30
+samples give offset_mv from 0.09 to 2.72 mV against the 3 mV row, and a
+difference between the copies from 0.001 to 2.72 mV with a sigma of
+0.77 mV, 22 samples over the 0.5 mV row (offset bench, schematic, fixed
+seeds, clean-clone CI run of commit 5d50b32). The spread grew because stage
+2's release now reaches VFB weighted by about 1.4 (section 3.6). With the
+dummies at 0.88 um the worst sample was 3.11 mV (offset bench, commit
+41adb35).
 
 The limit of the offset_pair row comes from the 5 mA loop at ss_hot, where
 a unit step is smallest, run on scratch copies of the top with copy B's
@@ -1357,6 +1380,19 @@ then up one code a decision on 394 uA units) gives a fall of about 45 mV, a
 hand estimate, so the fits stand and the difference is the loop's state at
 the step. The row stays pending until the 1 mA loop at tt holds three codes.
 
+With the rebuilt stage 1 and kd 1.6 (model bench, schematic, clean-clone
+CI run of commit 5d50b32) the fits of C, Iu0, S and f are unchanged within
+0.5 %, L is 0.76, 0.87, 0.86 and -0.31 decisions at tt, ss_cold, ss_hot and
+ff_cold, and the errors are 49.8, 68.8, 14.4 and 66.9 % (model 16.8, 27.7,
+28.3 and 4.8 mV against transistors 33.5, 16.4, 33.0 and 14.7 mV). The
+forced fall of the latency run reaches X1 through C_D at once, so at
+ff_cold the first array step comes before the fall's proportional part
+does, and the fitted latency turns negative. The derivative weight also
+cuts the transistor droop at ss_cold, which the equation, with no
+derivative term, cannot follow. The latency run now waits twelve cycles
+for the code to return to 0, and the trip ramp starts 100 ns after the
+reset release (section 9). The row stays open.
+
 The efficiency at 5 mA is the load over the load plus the quiescent currents
 of the blocks at that corner: the phase generator, both comparators and the
 kit buffers from the path run, the divider from the capacitance run, and the
@@ -1367,15 +1403,16 @@ decision.
 ==================
 
 The table gives the seconds that each bench's runs took in the clean-clone
-CI run of commit 00db7da on this 8-core machine, read from the times of each
-run's files. The runs shared the cores, mostly one each, so a figure is an
-upper bound on that run's CPU time. The whole .ci/run took 8,604 s of user
-time and 55 s of system time, 144 CPU minutes against the budget of about
-150, and 27 minutes 40 seconds on 8 cores. It includes the build with the
-controller's flow (about 100 CPU seconds), the layout, the tests, both
-configurations with their DRC, LVS and extraction, and the five planted
-faults, of which the model's reruns the model bench at four corners. On a
-2-core machine it would take about 72 minutes.
+CI run of commit 5d50b32 on this 8-core machine, read from the times of each
+run's files. The runs shared the cores, mostly one each and at times more
+than one, so a figure is an upper bound on that run's CPU time. The whole
+.ci/run took 13,092 s of user time and 76 s of system time, 219 CPU minutes
+against the budget of about 150, and 37 minutes 45 seconds on 8 cores. It
+includes the build with the controller's flow, the layout, the tests, both
+configurations with their DRC, LVS and extraction, and the four planted
+faults, of which the output cap's reruns the model bench at four corners.
+On a 2-core machine it would take about 110 minutes of CI's 120, so the run
+is over its budget (pending ci_cpu_time).
 
 .. list-table::
    :header-rows: 1
@@ -1387,59 +1424,59 @@ faults, of which the model's reruns the model bench at four corners. On a
      - ff_cold (s)
      - All corners (s)
    * - regulation
-     - 447
-     - 418
-     - 374
-     - 471
-     - 1710
+     - 787
+     - 763
+     - 731
+     - 880
+     - 3161
    * - supply_tone
-     - 354
-     - 330
-     - 299
-     - 342
-     - 1325
+     - 533
+     - 476
+     - 455
+     - 572
+     - 2036
    * - load_step
-     - 295
-     - 233
-     - 229
-     - 317
-     - 1074
+     - 584
+     - 517
+     - 510
+     - 630
+     - 2241
    * - lag
-     - 189
-     - 199
-     - 201
-     - 194
-     - 783
+     - 178
+     - 133
+     - 119
+     - 166
+     - 596
    * - comparator
-     - 154
-     - 160
-     - 162
-     - 157
-     - 633
+     - 145
+     - 150
+     - 159
+     - 151
+     - 605
    * - model
-     - 72
-     - 62
-     - 67
-     - 83
-     - 284
+     - 166
+     - 148
+     - 151
+     - 175
+     - 640
    * - function
-     - 58
-     - 54
-     - 53
-     - 56
-     - 221
+     - 138
+     - 119
+     - 121
+     - 144
+     - 522
    * - phase_generator
-     - 28
-     - 33
-     - 32
-     - 32
-     - 125
+     - 59
+     - 60
+     - 55
+     - 66
+     - 240
    * - power_array
-     - 2
-     - 2
-     - 2
+     - 4
      - 3
-     - 9
+     - 3
+     - 3
+     - 13
    * - feedback_divider
      - 1
      - 1
@@ -1447,50 +1484,59 @@ faults, of which the model's reruns the model bench at four corners. On a
      - 1
      - 4
    * - az_loop
-     - 0
-     - 0
-     - 0
      - 1
      - 1
+     - 1
+     - 1
+     - 4
    * - quiescent, controller as kit cells
-     - 577
+     - 563
      -
      -
      -
-     - 577
+     - 563
    * - offset, 30 samples
-     - 810 (34 a sample at most)
+     - 1728 (69 a sample at most)
      -
      -
      -
-     - 810
+     - 1728
    * - controller_bench
-     - 2
+     - 5
      -
      -
      -
-     - 2
+     - 5
    * - controller_flow (timing of the routed design)
-     - 0
+     - 1
      -
      -
      -
-     - 0
+     - 1
+   * - planted faults (divider, output cap, two logic)
+     - 393
+     -
+     -
+     -
+     - 393
    * - comparator, extracted (pda_comparator)
-     - 177
+     - 42
+     - 42
+     - 44
+     - 46
      - 174
-     - 69
-     - 176
-     - 596
 
-The runs add up to about 8,154 s. The loop benches took about a fifth more
-than in the CI run of commit 9c7e764 (regulation 1,710 s against 1,424 s),
-with the routed controller's delays in the co-simulation and more runs
-sharing the machine. The quiescent bench's 0.3 us with the controller as kit
-cells costs 577 s, about 1,900 s per simulated microsecond, which is why its
-window was cut from 1 us. The comparator bench is the largest block run,
-because its trip and ramp searches take about 35 short transients at every
-corner.
+The runs add up to about 12,300 s. Against the CI run of commit 00db7da the
+loop benches took 1.4 to 2.2 times as long (regulation 3,161 s against
+1,710 s), although the supply tone at ss_cold needed only 5 % more Newton
+iterations (121,088 against 115,179) and the same number of time points.
+Each loop run now carries the two comparators' diode pairs and eight C_D
+units, and the phase generator's line and receiver, and the machine ran
+more simulations than cores in parts of the run, so the share of each is
+not separated here. The offset bench's three settling cycles add 23 % to
+each sample, and the model's latency run is 50 ns longer. The cut of the
+loop decks' time step cap from 0.1 ns (about 20 % in the first cut's
+measurement) is the next step, with the figures checked against this run.
 
 9. Design failures
 ==================
