@@ -52,8 +52,8 @@ xdgb  F   CP   F    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps
 * Derivative branch
 * ------------------------------------------------------------------------------
 
-* C_D 48 fF as eight matched units, 1.6 times C_P. More damped the 5 mA
-* loop further but let the supply tone through at ss_cold.
+* C_D 48 fF as eight matched units, 1.6 times C_P. More damps the 5 mA loop
+* further but lets more of the supply tone through at ss_cold.
 xcd1  X1 VOUT cap_cmim w=2u l=2u
 xcd2  X1 VOUT cap_cmim w=2u l=2u
 xcd3  X1 VOUT cap_cmim w=2u l=2u
@@ -73,7 +73,7 @@ xcd8  X1 VOUT cap_cmim w=2u l=2u
 
 xn1   Y1  X1   VSS  VSS sg13_lv_nmos w=0.4u l=0.4u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u    ; L 0.4 um keeps the trip current at ss_cold
 xp1   Y1  X1   VIN  VIN sg13_lv_pmos w=0.8u l=0.4u ng=1 as=0.272p ad=0.272p ps=2.48u pd=2.48u    ; trip near VIN/2
-xn1d  Y1  Y1   VSS  VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; about a ninth of xn1, gain near 5
+xn1d  Y1  Y1   VSS  VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; one eighth of xn1 by W/L, gain near 5
 xp1d  Y1  Y1   VIN  VIN sg13_lv_pmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * auto-zero switch, opened first by AZE
