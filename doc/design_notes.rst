@@ -1068,6 +1068,120 @@ three codes, two tt samples hold the wider six-code cycle, and the ss_hot
 spread agrees with the copies' difference of section 3.2. The divider stays
 within its 0.1 % design figure in every sample.
 
+5.1 Sweep and mismatch with the rebuilt stage 1
+-----------------------------------------------
+
+Both recorded runs were repeated on the design of commit 5d50b32 (held-load
+bench, schematic). ``make sweep`` gave the loads below at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (mA)
+     - Mean VOUT (V)
+     - Ripple (mV)
+     - Codes
+   * - 0.2
+     - 0.9005
+     - 6.0
+     - 2
+   * - 0.5
+     - 0.9019
+     - 11.4
+     - 3
+   * - 0.8
+     - 0.8994
+     - 22.4
+     - 4
+   * - 1.1
+     - 0.8996
+     - 20.0
+     - 4
+   * - 1.4
+     - 0.8983
+     - 16.1
+     - 4
+   * - 1.7
+     - 0.8993
+     - 19.8
+     - 4
+   * - 2.0
+     - 0.8980
+     - 11.5
+     - 3
+   * - 2.3
+     - 0.9024
+     - 9.4
+     - 3
+   * - 2.6
+     - 0.8985
+     - 16.8
+     - 4
+   * - 2.9
+     - 0.9019
+     - 10.7
+     - 3
+   * - 3.2
+     - 0.8988
+     - 19.7
+     - 4
+   * - 3.5
+     - 0.9008
+     - 20.1
+     - 4
+   * - 3.8
+     - 0.8984
+     - 15.4
+     - 4
+   * - 4.1
+     - 0.9019
+     - 10.4
+     - 3
+   * - 4.4
+     - 0.8980
+     - 19.6
+     - 4
+   * - 4.7
+     - 0.9044
+     - 5.8
+     - 3
+   * - 5.0
+     - 0.8986
+     - 12.2
+     - 3
+
+The worst ripple is 22.4 mV at 0.8 mA over four codes, and three of the 17
+loads exceed 20 mV (0.8, 1.1 and 3.5 mA), against 27.9 mV over five codes
+and eight loads before. No load visits more than four codes.
+
+``make mismatch`` gave the 5 mA loop and the divider with five fixed seeds
+at tt, ss_hot and ff_cold. The table gives the nominal run and the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ripple (mV), nominal and samples 1 to 5
+     - Codes, nominal and samples 1 to 5
+     - Divider ratio error (%)
+   * - tt
+     - 11.1; 11.8, 11.3, 7.6, 7.6, 7.6
+     - 4; 4, 4, 4, 4, 4
+     - -0.047 to +0.048
+   * - ss_hot
+     - 5.5; 4.3, 4.2, 4.3, 5.4, 4.3
+     - 4; 4, 4, 4, 4, 4
+     - -0.048 to +0.048
+   * - ff_cold
+     - 12.2; 20.2, 16.7, 2.8, 2.8, 12.0
+     - 3; 4, 4, 2, 2, 3
+     - -0.048 to +0.048
+
+One sample at ff_cold reaches 20.2 mV over four codes, just over the 20 mV
+row, and every tt and ss_hot run holds four codes. The six-code cycles of the
+earlier run at tt are gone. The divider stays within its 0.1 % design
+figure in every sample.
+
 6. Controller
 =============
 
