@@ -39,7 +39,7 @@ sign-off configuration.
        units hold the ff_cold unit at 0.61 mA or less, so the bound is 14.1 mV.
      - regulation (ripple_5m_mv, dither_codes_5m) at ff_cold, and ``make
        sweep`` from 0.2 to 5 mA at ff_cold, built. The sweep's worst ripple
-       is 27.9 mV at 3.5 mA (design notes, section 5).
+       is 22.4 mV at 0.8 mA (design notes, section 5.1).
    * - R2
      - The derivative term shifts the decision level by tau_D times the slope
        of VOUT. With tau_D of 40 ns, ff_cold and 0.2 mA, the mean rises by
