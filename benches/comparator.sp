@@ -11,14 +11,17 @@
 .param dvout=-20m
 .param slope=0
 .param tzero=28n
+.param drop=0
+.param supply={vdd - drop}
 
 * ------------------------------------------------------------------------------
 * Supplies and inputs
 * ------------------------------------------------------------------------------
+* drop takes VIN to the trough of the supply tone, 21 mV below the corner.
 
-vin   vin_src 0 {vdd}
+vin   vin_src 0 {supply}
 rvin  vin_src vin 0.2
-vbuf  vbuf 0 {vdd}
+vbuf  vbuf 0 {supply}
 
 vref  vref_src 0 {vref}
 rref  vref_src vref 10k
@@ -36,15 +39,24 @@ rout  vout_src vout 0.2
 * ------------------------------------------------------------------------------
 * Phases
 * ------------------------------------------------------------------------------
-* One 16.667 ns cycle starting inside auto-zero: AZE falls at 3.73 ns, AZ at
-* 3.93 ns, CP is high from 4.33 to 12.27 ns and AZ returns at 12.67 ns.
+* A 16.667 ns cycle that starts inside auto-zero. AZ falls at 3.93 ns, CP is
+* high from 4.33 to 12.27 ns and AZ returns at 12.67 ns. AZE rises with AZ
+* and falls 2.5 ns after it, so stage 1 has the rest of the phase for its
+* release. AZE is written out rather than repeated, because the first cycle
+* has no AZ rise before it and AZE falls there at 1.43 ns.
 
-vaz   az_src   0 pwl(0 {vdd} 3.88n {vdd} 3.98n 0 12.617n 0 12.717n {vdd} 16.667n {vdd}) r=0
-vazb  azb_src  0 pwl(0 0 3.88n 0 3.98n {vdd} 12.617n {vdd} 12.717n 0 16.667n 0) r=0
-vaze  aze_src  0 pwl(0 {vdd} 3.68n {vdd} 3.78n 0 12.617n 0 12.717n {vdd} 16.667n {vdd}) r=0
-vazeb azeb_src 0 pwl(0 0 3.68n 0 3.78n {vdd} 12.617n {vdd} 12.717n 0 16.667n 0) r=0
-vcp   cp_src   0 pwl(0 0 4.28n 0 4.38n {vdd} 12.22n {vdd} 12.32n 0 16.667n 0) r=0
-vcpb  cpb_src  0 pwl(0 {vdd} 4.28n {vdd} 4.38n 0 12.22n 0 12.32n {vdd} 16.667n {vdd}) r=0
+vaz   az_src   0 pwl(0 {supply} 3.88n {supply} 3.98n 0 12.617n 0 12.717n {supply} 16.667n {supply}) r=0
+vazb  azb_src  0 pwl(0 0 3.88n 0 3.98n {supply} 12.617n {supply} 12.717n 0 16.667n 0) r=0
+vaze  aze_src  0 pwl(0 {supply} 1.38n {supply} 1.48n 0
++                    12.617n 0 12.717n {supply} 15.117n {supply} 15.217n 0
++                    29.283n 0 29.383n {supply} 31.783n {supply} 31.883n 0
++                    45.95n 0 46.05n {supply} 48.45n {supply} 48.55n 0)
+vazeb azeb_src 0 pwl(0 0 1.38n 0 1.48n {supply}
++                    12.617n {supply} 12.717n 0 15.117n 0 15.217n {supply}
++                    29.283n {supply} 29.383n 0 31.783n 0 31.883n {supply}
++                    45.95n {supply} 46.05n 0 48.45n 0 48.55n {supply})
+vcp   cp_src   0 pwl(0 0 4.28n 0 4.38n {supply} 12.22n {supply} 12.32n 0 16.667n 0) r=0
+vcpb  cpb_src  0 pwl(0 {supply} 4.28n {supply} 4.38n 0 12.22n 0 12.32n {supply} 16.667n {supply}) r=0
 
 raz   az_src   az   1k
 razb  azb_src  azb  1k
@@ -60,51 +72,11 @@ rcpb  cpb_src  cpb  1k
 xdut  vin 0 vfb vref vout az azb aze azeb cp cpb cmp pda_comparator
 xload cmp_buf cmp vbuf 0 sg13g2_buf_1
 
-.tran 10p 50n
+* Every figure is read by 33.3 ns, the end of the second cycle.
+.tran 10p 33.4n
 .save v(cmp) v(cp) v(vin) i(vin) v(xdut.x1)
 
 .control
-run
-
-* ------------------------------------------------------------------------------
-* VFB 1 mV above VREF
-* ------------------------------------------------------------------------------
-
-let vhalf = v(vin)[0] / 2
-meas tran cp_rise_p when v(cp)=vhalf rise=2
-meas tran before_p find v(cmp) at=20.9n
-meas tran after_p find v(cmp) at=28.85n
-meas tran held_p find v(cmp) at=33n
-let decision_ok = 0
-if before_p > vhalf & after_p < vhalf & held_p < vhalf
-  let decision_ok = 1
-  meas tran cross_p when v(cmp)=vhalf cross=last from=20.9n to=28.85n
-  let resolve_ns = 1e9 * (cross_p - cp_rise_p)
-  print resolve_ns
-end
-print decision_ok
-
-* ------------------------------------------------------------------------------
-* VFB 1 mV below VREF
-* ------------------------------------------------------------------------------
-
-alterparam dvfb=-1m
-alterparam dvout=20m
-reset
-run
-let vhalf = v(vin)[0] / 2
-meas tran cp_rise_n when v(cp)=vhalf rise=2
-meas tran before_n find v(cmp) at=20.9n
-meas tran after_n find v(cmp) at=28.85n
-meas tran held_n find v(cmp) at=33n
-let decision_ok = 0
-if before_n < vhalf & after_n > vhalf & held_n > vhalf
-  let decision_ok = 1
-  meas tran cross_n when v(cmp)=vhalf cross=last from=20.9n to=28.85n
-  let resolve_ns = 1e9 * (cross_n - cp_rise_n)
-  print resolve_ns
-end
-print decision_ok
 
 * ------------------------------------------------------------------------------
 * Supply current at VFB = VREF
@@ -114,50 +86,108 @@ alterparam dvfb=0
 alterparam dvout=0
 reset
 run
-meas tran ivin avg i(vin) from=33.333n to=50n
+meas tran ivin avg i(vin) from=16.667n to=33.333n
 let supply_ua = -1e6 * ivin
 print supply_ua
 
 * ------------------------------------------------------------------------------
+* Decisions of 1 mV either way
+* ------------------------------------------------------------------------------
+* Each sign is decided at the corner's VIN and 21 mV below it. decision_ok
+* is 1 only if both decide, and resolve_ns is the slower of the two.
+
+foreach sign 1 -1
+  set decided = 1
+  set resolve_worst = -99
+  foreach low 0 21e-3
+    alterparam dvfb = {$sign * 1e-3}
+    alterparam dvout = {$sign * -20e-3}
+    alterparam drop = $low
+    reset
+    run
+    let vhalf = v(vin)[0] / 2
+    meas tran cp_rise when v(cp)=vhalf rise=2
+    meas tran before find v(cmp) at=20.9n
+    meas tran after find v(cmp) at=28.85n
+    meas tran held find v(cmp) at=33n
+    let turned = $sign * (before - vhalf) gt 0 & $sign * (after - vhalf) lt 0 & $sign * (held - vhalf) lt 0
+    if turned
+      meas tran crossing when v(cmp)=vhalf cross=last from=20.9n to=28.85n
+      let resolve = 1e9 * (crossing - cp_rise)
+      let worst = max(resolve, $resolve_worst)
+      set resolve_worst = "$&worst"
+    else
+      set decided = 0
+    end
+  end
+  let decision_ok = $decided
+  if $decided = 1
+    let resolve_ns = $resolve_worst
+    print resolve_ns
+  end
+  print decision_ok
+end
+
+* ------------------------------------------------------------------------------
 * Static trip
 * ------------------------------------------------------------------------------
-* Ten halvings of VFB between -4 and +4 mV about VREF, judged by the decision
-* held at 33 ns. VOUT stays at 0.9 V from here on. Each run starts a plot of
-* its own, so the search state is kept in variables rather than vectors.
-* A search that never moved one of its bounds found no trip inside the
-* range, yet would end next to that bound, so it prints no trip and skips the
-* ramp.
+* Halvings of VFB about VREF, judged by the decision held at 33 ns: nine
+* between -4 and +4 mV at the corner's VIN, then six within 0.5 mV of that
+* trip with VIN 21 mV low. Both end on 16 uV, which the ramp passes in
+* 0.1 ns. VOUT stays at 0.9 V from here on. Each run starts a plot of its
+* own, so the search state is kept in variables rather than vectors. A search
+* that never moved one of its bounds found no trip inside its range, yet would
+* end next to that bound, so it gives no trip and skips the ramp.
 
-set low = -4e-3
-set high = 4e-3
-set raised = 0
-set lowered = 0
-set step = 0
-while $step lt 10
-  let middle = ($low + $high) / 2
-  set trial = "$&middle"
-  alterparam dvfb = $trial
-  reset
-  run
-  let vhalf = v(vin)[0] / 2
-  let held = -99
-  meas tran held find v(cmp) at=33n
-  if held lt vhalf
-    set high = $trial
-    set lowered = 1
-  else
-    set low = $trial
-    set raised = 1
+alterparam dvout = 0
+set trip_full = 99
+set trip_trough = 99
+set low_bound = -4e-3
+set high_bound = 4e-3
+set halvings = 9
+foreach low 0 21e-3
+  alterparam drop = $low
+  set raised = 0
+  set lowered = 0
+  set step = 0
+  while $step lt $halvings
+    let middle = ($low_bound + $high_bound) / 2
+    set trial = "$&middle"
+    alterparam dvfb = $trial
+    reset
+    run
+    let vhalf = v(vin)[0] / 2
+    let held = -99
+    meas tran held find v(cmp) at=33n
+    if held lt vhalf
+      set high_bound = $trial
+      set lowered = 1
+    else
+      set low_bound = $trial
+      set raised = 1
+    end
+    let next = $step + 1
+    set step = "$&next"
   end
-  let next = $step + 1
-  set step = "$&next"
-end
-let trip = ($low + $high) / 2
-set trip = "$&trip"
-set bracketed = 0
-if $raised = 1
-  if $lowered = 1
-    set bracketed = 1
+  set bracketed = 0
+  if $raised = 1
+    if $lowered = 1
+      set bracketed = 1
+    end
+  end
+  if $bracketed = 0
+    break
+  end
+  let trip = ($low_bound + $high_bound) / 2
+  if $halvings = 9
+    set trip_full = "$&trip"
+    let next_low = trip - 0.5e-3
+    let next_high = trip + 0.5e-3
+    set low_bound = "$&next_low"
+    set high_bound = "$&next_high"
+    set halvings = 6
+  else
+    set trip_trough = "$&trip"
   end
 end
 
@@ -165,30 +195,39 @@ end
 * Ramp delay
 * ------------------------------------------------------------------------------
 * VFB ramps through the trip at 0.15 mV/ns, about the limit cycle's slope at
-* VFB. Ten halvings of the ramp's timing find the latest ramp that still
-* flips the decision held at 33 ns. The delay runs from the time at which
-* X1 passes its level of the trip run to the strobe, where CP falls.
+* VFB. Seven halvings of the ramp's timing between 23 and 30 ns find the
+* latest ramp that still flips the decision held at 33 ns, to 55 ps. The
+* delay runs from the time at which X1 passes its level of the trip run to
+* the strobe, where CP falls. Both VINs run with their own trip, and the
+* slower one counts.
 
-if $bracketed = 1
-
-* X1 with VFB held at the trip
-  alterparam dvfb = $trip
+set ramp_worst = -99
+set ramps = 0
+foreach low 0 21e-3
+  if $trip_trough > 1
+    break
+  end
+  set ramp_trip = $trip_full
+  if $low > 0
+    set ramp_trip = $trip_trough
+  end
+  alterparam drop = $low
+  alterparam slope = 0
+  alterparam dvfb = $ramp_trip
   reset
   run
   linearize v(xdut.x1)
   let x1_trip = v(xdut.x1)
   set trip_plot = $curplot
 
-  set ramp_worst = -99
-  set ramps = 0
   foreach sign 1 -1
-    set early = 16e-9
+    set early = 23e-9
     set late = 30e-9
     set found = 0
     set crossing_time = -99
     set strobe_time = -99
     set step = 0
-    while $step lt 10
+    while $step lt 7
       let middle = ($early + $late) / 2
       set trial = "$&middle"
       alterparam slope = {$sign * 0.15e6}
@@ -226,10 +265,10 @@ if $bracketed = 1
       end
     end
   end
-  if $ramps = 2
-    let ramp_delay_ns = $ramp_worst
-    let trip_mv = 1e3 * $trip
-    print ramp_delay_ns trip_mv
-  end
+end
+if $ramps = 4
+  let ramp_delay_ns = $ramp_worst
+  let trip_mv = 1e3 * $trip_full
+  print ramp_delay_ns trip_mv
 end
 .endc

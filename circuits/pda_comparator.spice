@@ -52,57 +52,71 @@ xdgb  F   CP   F    VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps
 * Derivative branch
 * ------------------------------------------------------------------------------
 
-* C_D 18 fF as three matched units, tau_D 9.6 ns
+* C_D 60 fF as ten matched units, kd 2
 xcd1  X1 VOUT cap_cmim w=2u l=2u
 xcd2  X1 VOUT cap_cmim w=2u l=2u
 xcd3  X1 VOUT cap_cmim w=2u l=2u
+xcd4  X1 VOUT cap_cmim w=2u l=2u
+xcd5  X1 VOUT cap_cmim w=2u l=2u
+xcd6  X1 VOUT cap_cmim w=2u l=2u
+xcd7  X1 VOUT cap_cmim w=2u l=2u
+xcd8  X1 VOUT cap_cmim w=2u l=2u
+xcd9  X1 VOUT cap_cmim w=2u l=2u
+xcd10 X1 VOUT cap_cmim w=2u l=2u
 
 * ------------------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------------------
+* The diode-connected inverter sets the gain by its size ratio and cuts the
+* time constant with it. The stage must settle in a third of the release
+* that follows AZE at ss_cold.
 
-xn1   Y1  X1   VSS  VSS sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; 10 uA at tt, enough gm to settle X1 at ss_cold
-xp1   Y1  X1   VIN  VIN sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; trip near VIN/2
+xn1   Y1  X1   VSS  VSS sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; L 0.4 um keeps the trip current at ss_cold
+xp1   Y1  X1   VIN  VIN sg13_lv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1d  Y1  Y1   VSS  VSS sg13_lv_nmos w=0.15u l=1u   ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; one eighth of xn1 by W/L
+xp1d  Y1  Y1   VIN  VIN sg13_lv_pmos w=0.3u l=1u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * auto-zero switch, opened first by AZE
-xs1   X1  AZE  Y1   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; 41 kOhm at ss_cold
+xs1   X1  AZE  Y1   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs1b  X1  AZEB Y1   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* The X1 dummies are 0.51 um rather than half of xs1. The trim nulls the
-* systematic offset left by the split of the channel charge, with the phase
-* generator's own edges at tt.
-xd1   X1  AZEB X1   VSS sg13_lv_nmos w=0.51u l=0.13u ng=1 as=0.173p ad=0.173p ps=1.7u pd=1.7u    ; trimmed
-xd1b  X1  AZE  X1   VIN sg13_lv_pmos w=0.51u l=0.13u ng=1 as=0.173p ad=0.173p ps=1.7u pd=1.7u
-xd1o  Y1  AZEB Y1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; half of xs1
+xd1   X1  AZEB X1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; half of xs1
+xd1b  X1  AZE  X1   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd1o  Y1  AZEB Y1   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd1p  Y1  AZE  Y1   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * Stage 2
 * ------------------------------------------------------------------------------
+* Released by AZE with stage 1, because its switch terms would reach VFB
+* through only the gain of stage 1, and stage 3 stores both releases.
 
-xc12  X2  Y1 cap_cmim w=3.2u l=3.2u                                                              ; 16 fF, larger slows the auto-zero at ss_cold
-xn2   Y2  X2   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; 7 uA at tt
-xp2   Y2  X2   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xs2   X2  AZ   Y2   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 20 kOhm at ss_cold, so X2 settles before AZE
-xs2b  X2  AZB  Y2   VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd2   X2  AZB  X2   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; half of xs2
-xd2b  X2  AZ   X2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd2o  Y2  AZB  Y2   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd2p  Y2  AZ   Y2   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc12  X2  Y1 cap_cmim w=2.8u l=2.8u                                                              ; 12 fF
+xn2   Y2  X2   VSS  VSS sg13_lv_nmos w=0.22u l=0.4u ng=1 as=0.075p ad=0.075p ps=1.12u pd=1.12u
+xp2   Y2  X2   VIN  VIN sg13_lv_pmos w=0.44u l=0.4u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u
+xn2d  Y2  Y2   VSS  VSS sg13_lv_nmos w=0.15u l=1.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; 0.23 of xn2 by W/L
+xp2d  Y2  Y2   VIN  VIN sg13_lv_pmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xs2   X2  AZE  Y2   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs2b  X2  AZEB Y2   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd2   X2  AZEB X2   VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; half of xs2
+xd2b  X2  AZE  X2   VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xd2o  Y2  AZEB Y2   VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xd2p  Y2  AZE  Y2   VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * ------------------------------------------------------------------------------
 * Stage 3
 * ------------------------------------------------------------------------------
+* Still in auto-zero while the first two stages settle from their release.
+* It has no diode load, because the latch after it needs its full swing.
 
-xc23  X3  Y2 cap_cmim w=4.4u l=4.4u                                                              ; 30 fF, passes more of Y2 to X3 for the resolve time at ss_cold
-xn3   Y3  X3   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; as stage 2
-xp3   Y3  X3   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xs3   X3  AZ   Y3   VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; as xs2
-xs3b  X3  AZB  Y3   VIN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd3   X3  AZB  X3   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; half of xs3
-xd3b  X3  AZ   X3   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd3o  Y3  AZB  Y3   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd3p  Y3  AZ   Y3   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc23  X3  Y2 cap_cmim w=2.6u l=2.6u                                                              ; 10 fF
+xn3   Y3  X3   VSS  VSS sg13_lv_nmos w=0.22u l=0.4u ng=1 as=0.075p ad=0.075p ps=1.12u pd=1.12u
+xp3   Y3  X3   VIN  VIN sg13_lv_pmos w=0.44u l=0.4u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u
+xs3   X3  AZ   Y3   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xs3b  X3  AZB  Y3   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd3   X3  AZB  X3   VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; half of xs3
+xd3b  X3  AZ   X3   VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xd3o  Y3  AZB  Y3   VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xd3p  Y3  AZ   Y3   VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * ------------------------------------------------------------------------------
 * Output latch
@@ -112,9 +126,9 @@ xd3p  Y3  AZ   Y3   VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * at every CP edge and cost about 3 ns at ss_cold.
 
 xni   LAT CP   NI   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; clock device, wide to keep the copy's trip
-xni2  NI  Y3   VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; as xn3
+xni2  NI  Y3   VSS  VSS sg13_lv_nmos w=0.22u l=0.4u ng=1 as=0.075p ad=0.075p ps=1.12u pd=1.12u  ; as xn3
 xpi   LAT CPB  PI   VIN sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u   ; clock device
-xpi2  PI  Y3   VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; as xp3
+xpi2  PI  Y3   VIN  VIN sg13_lv_pmos w=0.44u l=0.4u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u    ; as xp3
 xnl   LATB LAT VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; long, LAT rests mid-rail early in CP
 xpl   LATB LAT VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
