@@ -65,6 +65,8 @@ iin2  0 xdut.x2 dc 0 ac 0
 iout2 0 xdut.y2 dc 0 ac 0
 iin3  0 xdut.x3 dc 0 ac 0
 iout3 0 xdut.y3 dc 0 ac 0
+iin4  0 xdut.lat dc 0 ac 0
+iout4 0 xdut.latb dc 0 ac 0
 
 .control
 op
@@ -140,6 +142,7 @@ alter @iout3[acmag]=1
 ac dec 20 1e4 1e11
 let zio = v(xdut.x3)
 let zoo = v(xdut.y3)
+alter @iout3[acmag]=0
 let det = ac5.zii * zoo - zio * ac5.zoi
 let yii = zoo / det
 let yio = -zio / det
@@ -152,6 +155,42 @@ if loop_mag[0] > 1 & loop_mag[length(loop_mag) - 1] < 1
   meas ac unity3 when loop_mag=1 fall=1
   meas ac phase3 find loop_deg at=unity3
   let phase_margin_deg = 180 + phase3
+  print phase_margin_deg
+end
+
+* ------------------------------------------------------------------------------
+* Latch
+* ------------------------------------------------------------------------------
+* The LATB inverter is auto-zeroed only once AZE has fallen, so AZE is
+* taken low for this loop alone.
+
+let supply_level = op1.v(vin)
+alter vaze dc = 0
+alter vazeb dc = supply_level
+op
+
+alter @iin4[acmag]=1
+ac dec 20 1e4 1e11
+let zii = v(xdut.lat)
+let zoi = v(xdut.latb)
+alter @iin4[acmag]=0
+alter @iout4[acmag]=1
+ac dec 20 1e4 1e11
+let zio = v(xdut.lat)
+let zoo = v(xdut.latb)
+alter @iout4[acmag]=0
+let det = ac7.zii * zoo - zio * ac7.zoi
+let yii = zoo / det
+let yio = -zio / det
+let yoi = -ac7.zoi / det
+let yoo = ac7.zii / det
+let loop = -(yoi - yio) * yio / (yii * yoo - yio * yio)
+let loop_mag = mag(loop)
+let loop_deg = 180 / pi * cph(loop)
+if loop_mag[0] > 1 & loop_mag[length(loop_mag) - 1] < 1
+  meas ac unity4 when loop_mag=1 fall=1
+  meas ac phase4 find loop_deg at=unity4
+  let phase_margin_deg = 180 + phase4
   print phase_margin_deg
 end
 .endc

@@ -195,8 +195,10 @@ end
 * Ramp delay
 * ------------------------------------------------------------------------------
 * VFB ramps through the trip at 0.15 mV/ns, about the limit cycle's slope at
-* VFB. Seven halvings of the ramp's timing between 23 and 30 ns find the
-* latest ramp that still flips the decision held at 33 ns, to 55 ps. The
+* VFB. Eight halvings of the ramp's timing between 19 and 30 ns find the
+* latest ramp that still flips the decision held at 33 ns, to 43 ps. The
+* window opens early because the averaging branch alone lags VFB by about
+* 2.8 ns at X1. The
 * delay runs from the time at which X1 passes its level of the trip run to
 * the strobe, where CP falls. Both VINs run with their own trip, and the
 * slower one counts.
@@ -221,13 +223,13 @@ foreach low 0 21e-3
   set trip_plot = $curplot
 
   foreach sign 1 -1
-    set early = 23e-9
+    set early = 19e-9
     set late = 30e-9
     set found = 0
     set crossing_time = -99
     set strobe_time = -99
     set step = 0
-    while $step lt 7
+    while $step lt 8
       let middle = ($early + $late) / 2
       set trial = "$&middle"
       alterparam slope = {$sign * 0.15e6}

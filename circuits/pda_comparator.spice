@@ -105,12 +105,15 @@ xd2p  Y2  AZE  Y2   VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps
 * ------------------------------------------------------------------------------
 * Stage 3
 * ------------------------------------------------------------------------------
-* Still in auto-zero while the first two stages settle from their release.
-* It has no diode load, because the latch after it needs its full swing.
+* Still in auto-zero while the first two stages settle from their release,
+* and through the regeneration of the latch, whose kick it takes in place of
+* Y2.
 
 xc23  X3  Y2 cap_cmim w=2.6u l=2.6u                                                              ; 10 fF
 xn3   Y3  X3   VSS  VSS sg13_lv_nmos w=0.22u l=0.4u ng=1 as=0.075p ad=0.075p ps=1.12u pd=1.12u
 xp3   Y3  X3   VIN  VIN sg13_lv_pmos w=0.44u l=0.4u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u
+xn3d  Y3  Y3   VSS  VSS sg13_lv_nmos w=0.15u l=1.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xp3d  Y3  Y3   VIN  VIN sg13_lv_pmos w=0.3u l=1.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs3   X3  AZ   Y3   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs3b  X3  AZB  Y3   VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd3   X3  AZB  X3   VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; half of xs3
@@ -119,27 +122,60 @@ xd3o  Y3  AZB  Y3   VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps
 xd3p  Y3  AZ   Y3   VIN sg13_lv_pmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * ------------------------------------------------------------------------------
-* Output latch
+* Latch
 * ------------------------------------------------------------------------------
-* The input is a clocked copy of the stage 3 inverter, so its trip sits where
-* Y3 rests after auto-zero. A pass gate here would share LAT's charge with Y3
-* at every CP edge and cost about 3 ns at ss_cold.
+* LAT is coupled from Y3 and auto-zeroed at the trip of the LATB inverter,
+* which is the last gain stage while CP is high. The keeper closes the loop
+* while AZE is high and regenerates from where LAT stood at the strobe. The
+* auto-zero switch closes only between the falls of AZE and AZ, so LAT and
+* LATB come back from the rails before each compare phase.
 
-xni   LAT CP   NI   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; clock device, wide to keep the copy's trip
-xni2  NI  Y3   VSS  VSS sg13_lv_nmos w=0.22u l=0.4u ng=1 as=0.075p ad=0.075p ps=1.12u pd=1.12u  ; as xn3
-xpi   LAT CPB  PI   VIN sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u   ; clock device
-xpi2  PI  Y3   VIN  VIN sg13_lv_pmos w=0.44u l=0.4u ng=1 as=0.15p ad=0.15p ps=1.56u pd=1.56u    ; as xp3
-xnl   LATB LAT VSS  VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; long, LAT rests mid-rail early in CP
-xpl   LATB LAT VIN  VIN sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc34  LAT Y3 cap_cmim w=2.6u l=2.6u                                                              ; 10 fF
+xnl   LATB LAT VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpl   LATB LAT VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* keeper
-xnk1  LAT CPB  NK   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; holds through auto-zero only
-xnk2  NK  LATB VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpk1  LAT CP   PK   VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpk2  PK  LATB VIN  VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* auto-zero switch, opened by AZ on the LAT side
+xs4   LAT AZ   S4   VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4e  S4  AZEB LATB VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4b  LAT AZB  S4B  VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4f  S4B AZE  LATB VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd4   LAT AZB  LAT  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; half of xs4
+xd4b  LAT AZ   LAT  VIN sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output driver
-xno   CMP LAT  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; one sg13g2_buf_1 input
-xpo   CMP LAT  VIN  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* keeper, a clocked twin of the LATB inverter
+xnk1  LAT AZE  NK   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnk2  NK  LATB VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpk1  LAT AZEB PK   VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpk2  PK  LATB VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ------------------------------------------------------------------------------
+* Output hold
+* ------------------------------------------------------------------------------
+* Transparent while CP or AZE is high, so CMP follows LATB in the compare
+* phase and the regenerated LATB after the strobe. It holds through the reset
+* of LAT and the gap ahead of the compare phase. Every inverter from LATB to
+* CMP is a copy of the LATB inverter, so each rests at the trip of the next
+* while LATB rests at its own.
+
+xnc   LATC LATB VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpc   LATC LATB VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+xnh   CMPB CP   NH   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnh2  CMPB AZE  NH   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnh3  NH   LATC VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xph   CMPB CPB  PH   VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xph2  CMPB AZEB PH   VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xph3  PH   LATC VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+xnhk  CMPB CPB  NHK  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnhk2 NHK  AZEB NHK2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnhk3 NHK2 CMP  VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xphk  CMPB CP   PHK  VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xphk2 PHK  AZE  PHK2 VIN sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xphk3 PHK2 CMP  VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* output driver, one sg13g2_buf_1 input
+xno   CMP  CMPB VSS  VSS sg13_lv_nmos w=0.15u l=0.4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpo   CMP  CMPB VIN  VIN sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends pda_comparator
