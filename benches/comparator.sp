@@ -8,7 +8,7 @@
 
 .param vref=0.45
 .param dvfb=1m
-.param dvout=-20m
+.param dvout=-6m
 .param slope=0
 .param tzero=28n
 .param drop=0
@@ -32,7 +32,10 @@ vfb   vfb_src 0 pwl(0 {vref + dvfb - slope * tzero} 40n {vref + dvfb + slope * (
 rfb   vfb_src vfb 22.5k
 
 * The step on VOUT in the first compare phase forces the opposite decision,
-* so CMP must swing rail to rail in the measured phase.
+* so CMP must swing rail to rail in the measured phase. It is 6 mV, which
+* through C_D of 60 fF moves X1 as 20 mV did through the former 18 fF, and is
+* about the change of VOUT per decision in the loop. A larger step leaves X1
+* apart between the two signs after stage 1's own auto-zero.
 vout  vout_src 0 pwl(0 0.9 5n 0.9 6n {0.9 + dvout})
 rout  vout_src vout 0.2
 
@@ -72,8 +75,12 @@ rcpb  cpb_src  cpb  1k
 xdut  vin 0 vfb vref vout az azb aze azeb cp cpb cmp pda_comparator
 xload cmp_buf cmp vbuf 0 sg13g2_buf_1
 
-* Every figure is read by 33.3 ns, the end of the second cycle.
-.tran 10p 33.4n
+* Every figure is read by 33.3 ns, the end of the second cycle. A 25 ps step
+* halves the run time against 10 ps. At tt it moved the supply current by
+* 0.05 uA and the slower resolve time by 0.11 ns (3.16 to 3.05 ns), which
+* is more than the step itself. The trip and ramp delay were not compared,
+* because the committed latch gives no ramp delay at tt.
+.tran 25p 33.4n
 .save v(cmp) v(cp) v(vin) i(vin) v(xdut.x1)
 
 .control
@@ -101,7 +108,7 @@ foreach sign 1 -1
   set resolve_worst = -99
   foreach low 0 21e-3
     alterparam dvfb = {$sign * 1e-3}
-    alterparam dvout = {$sign * -20e-3}
+    alterparam dvout = {$sign * -6e-3}
     alterparam drop = $low
     reset
     run
