@@ -397,7 +397,8 @@ The plan cuts the comparator's ramp delay to 1.0 ns at tt and ff_cold and
 2.5 ns at the slow corners with a chain of two or three auto-zeroed stages of
 moderate gain, each with a diode-connected inverter beside it, released in
 sequence. Three chains of that kind were built and run on the comparator
-bench (schematic, branch commits bb3130c, 70fc140 and f2ffee2, not merged),
+bench (schematic, commits bb3130c, 70fc140 and f2ffee2, kept in the history
+but not adopted),
 all with C_D at 60 fF. None met the decision rows, and none is in the design.
 The table gives each with its cause.
 
