@@ -206,12 +206,17 @@ near function.vout_mean [dict get $found vout_mean] 0.905 2e-4
 near function.code_mean [dict get $found code_mean] 2.5 1e-2
 near function.vout_pp [dict get $found vout_pp_mv] 4.0 1e-2
 
+# reset level and load of the regulation cases: release at 0.2 us, then
+# 0.2, 1 and 5 mA plateaus
+proc regulation_schedule {time} {
+    list [expr {$time < 0.2e-6 ? 0.0 : 1.2}] [expr {$time < 3e-6 ? 0.2e-3 : ($time < 5e-6 ? 1e-3 : 5e-3)}]
+}
+
 # regulation: release at 0.2 us, 100 ns rise, then 0.2, 1 and 5 mA plateaus
 set folder [file join $scratch regulation]
 set rows {}
 foreach time [grid 0 8e-6 2e-9] {
-    set reset [expr {$time < 0.2e-6 ? 0.0 : 1.2}]
-    set load [expr {$time < 3e-6 ? 0.2e-3 : ($time < 5e-6 ? 1e-3 : 5e-3)}]
+    lassign [regulation_schedule $time] reset load
     set target [expr {$time < 3e-6 ? 0.898 : ($time < 5e-6 ? 0.901 : 0.903)}]
     set vout [expr {$time < 0.2e-6 ? 0.0 : $target * (1 - exp(-($time - 0.2e-6) / 100e-9))}]
     set code [expr {$time < 3e-6 ? 1 : ($time < 5e-6 ? 3 : 12 + int($time / 8e-9) % 3)}]
@@ -235,8 +240,7 @@ near regulation.startup_peak [dict get $found startup_peak_v] 0.898 1e-3
 set folder [file join $scratch regulation_overshoot]
 set rows {}
 foreach time [grid 0 8e-6 2e-9] {
-    set reset [expr {$time < 0.2e-6 ? 0.0 : 1.2}]
-    set load [expr {$time < 3e-6 ? 0.2e-3 : ($time < 5e-6 ? 1e-3 : 5e-3)}]
+    lassign [regulation_schedule $time] reset load
     set vout [expr {$time < 0.2e-6 ? 0.0 : 0.9 + 0.060 * exp(-pow(($time - 0.7e-6) / 0.1e-6, 2))}]
     if {$time > 0.1e-6 && $time < 0.15e-6} {
         set vout 1.1
@@ -252,8 +256,7 @@ near regulation.overshoot_peak [dict get $found startup_peak_v] 0.960 1e-4
 set folder [file join $scratch regulation_unsettled]
 set rows {}
 foreach time [grid 0 8e-6 2e-9] {
-    set reset [expr {$time < 0.2e-6 ? 0.0 : 1.2}]
-    set load [expr {$time < 3e-6 ? 0.2e-3 : ($time < 5e-6 ? 1e-3 : 5e-3)}]
+    lassign [regulation_schedule $time] reset load
     set vout [expr {$time < 3e-6 ? 0.9 + 0.03 * cos(2 * $pi * 2e6 * $time) : 0.9}]
     lappend rows [list $time $vout 2 $load $reset]
 }
