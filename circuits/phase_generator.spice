@@ -1,8 +1,8 @@
 * ==============================================================================
-* phase_generator.spice : non-overlapping phases, CLKC pulser and SEL
+* phase_generator.spice : non-overlapping phases, CLKC, SEL and holds
 * ==============================================================================
 
-.subckt phase_generator VIN VSS CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB CLKC SEL
+.subckt phase_generator VIN VSS CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB CLKC SEL HOLDA HOLDB
 
 * ------------------------------------------------------------------------------
 * Clock input
@@ -155,6 +155,19 @@ xsel_p       SEL        clkb       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u n
 xsel_n       SEL        clkb       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * ------------------------------------------------------------------------------
+* Latch holds
+* ------------------------------------------------------------------------------
+* HOLDA is high while PHI2 is low, so copy A's latch holds, and HOLDB likewise
+* for PHI1. Each is an inverter on the same node as the phase's complement, so
+* it rises with the phase's end and the controller steers without waiting for
+* CLKC.
+
+xholda_p     HOLDA      ph2_t      VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one buffer input and wire
+xholda_n     HOLDA      ph2_t      VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xholdb_p     HOLDB      ph1_t      VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one buffer input and wire
+xholdb_n     HOLDB      ph1_t      VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
@@ -168,6 +181,8 @@ xwphi2e      PHI2E      VSS cparasitic c=3f  ; wire-load estimate, route to the 
 xwphi2eb     PHI2EB     VSS cparasitic c=3f  ; wire-load estimate, route to the comparators
 xwclkc       CLKC       VSS cparasitic c=2f  ; wire-load estimate
 xwsel        SEL        VSS cparasitic c=2f  ; wire-load estimate
+xwholda      HOLDA      VSS cparasitic c=2f  ; wire-load estimate
+xwholdb      HOLDB      VSS cparasitic c=2f  ; wire-load estimate
 xwclkb       clkb       VSS cparasitic c=1f  ; wire-load estimate
 xwclkt       clkt       VSS cparasitic c=1f  ; wire-load estimate
 xwnor1       nor1       VSS cparasitic c=1f  ; wire-load estimate

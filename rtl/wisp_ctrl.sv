@@ -12,6 +12,8 @@ module wisp_ctrl #(
     input  logic             sel,
     input  logic             cmpa,
     input  logic             cmpb,
+    input  logic             hold_a,
+    input  logic             hold_b,
     output logic [UNITS-1:0] en
 );
 
@@ -25,6 +27,11 @@ module wisp_ctrl #(
     logic [UNITS-1:0]    next;
     logic [GROUPS-1:0]   wanted;
     logic [SECTIONS-1:0] section_clock;
+    logic [UNITS-1:0]    state;
+    logic                taken_section_clock;
+    logic                taken_clock;
+    logic                taken;
+    logic                steering;
 
     // decision select
     // SEL is high after a rising CLK edge, when copy A has just latched.
@@ -40,7 +47,7 @@ module wisp_ctrl #(
     // Each flip-flop takes its lower neighbour on a step up and its upper
     // neighbour on a step down, so a decision that two flip-flops read
     // differently moves the code by one unit at most.
-    assign padded = {1'b0, en, 1'b1};
+    assign padded = {1'b0, state, 1'b1};
     assign next   = (view & padded[UNITS-1:0]) | (~view & padded[UNITS+1:2]);
 
     // section clocks
@@ -66,7 +73,7 @@ module wisp_ctrl #(
         localparam int LOW = group * GROUP;
 
         logic             gated;
-        logic [GROUP-1:0] state;
+        logic [GROUP-1:0] group_state;
 
         assign wanted[group] = |(padded[LOW+GROUP:LOW] ^ padded[LOW+GROUP+1:LOW+1]);
 
@@ -79,13 +86,44 @@ module wisp_ctrl #(
         // The reset is asynchronous and reaches every flip-flop, gated or not.
         always_ff @(posedge gated or negedge rst_n) begin
             if (!rst_n) begin
-                state <= '0;
+                group_state <= '0;
             end else begin
-                state <= next[LOW+GROUP-1:LOW];
+                group_state <= next[LOW+GROUP-1:LOW];
             end
         end
 
-        assign en[LOW+GROUP-1:LOW] = state;
+        assign state[LOW+GROUP-1:LOW] = group_state;
     end
+
+    // copy last taken
+    // The flip-flop records which copy's decision the register holds. Its
+    // clock passes two always-enabled gates, so it changes with the group
+    // flip-flops and the end of steering meets the register's own change.
+    wisp_clock_gate taken_section_gate (
+        .clk    (clkc),
+        .enable (1'b1),
+        .gated  (taken_section_clock)
+    );
+
+    wisp_clock_gate taken_gate (
+        .clk    (taken_section_clock),
+        .enable (1'b1),
+        .gated  (taken_clock)
+    );
+
+    always_ff @(posedge taken_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            taken <= 1'b0;
+        end else begin
+            taken <= sel;
+        end
+    end
+
+    // steering
+    // Once the selected copy's latch holds and before the register has taken
+    // its decision, EN shows the next code, so the array steps without
+    // waiting for CLKC. SEL may change on either side of the phase's end.
+    assign steering = rst_n & (sel ^ taken) & (sel ? hold_a : hold_b);
+    assign en       = steering ? next : state;
 
 endmodule
