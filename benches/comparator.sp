@@ -79,7 +79,7 @@ xload cmp_buf cmp vbuf 0 sg13g2_buf_1
 * run at a 25 ps step, which halves their time against 10 ps. The supply and
 * decision runs keep 10 ps, because 25 ps moved a resolve time by 0.11 ns.
 .tran 25p 33.4n
-.save v(cmp) v(cp) v(vin) i(vin) v(xdut.x1)
+.save v(cmp) v(cp) v(vin) i(vin)
 
 .control
 
@@ -204,11 +204,13 @@ end
 * latest ramp that still flips the decision held at 33 ns, to 43 ps. The
 * window opens a whole phase early, because a comparator that needs VFB
 * past its trip by some margin before the phase begins needs the ramp to
-* cross that much earlier. The delay runs from the time at which X1 passes
-* its level of the trip run, after stage 1's release at 15.2 ns, to the
-* strobe, where CP falls. X1 sees VFB only from the rise of CP, so a ramp
-* that crossed before then counts from that rise. Both VINs run with their
-* own trip, and the slower one counts.
+* cross that much earlier. The delay runs from the time at which the ramp's
+* source passes the trip to the strobe, where CP falls. X1 sees VFB only
+* from the rise of CP, so a ramp that crossed before then counts from that
+* rise. The source's crossing is taken rather than X1's, because at the slow
+* corners the decision flips while X1 is still short of its level in a run
+* held at the trip. Both VINs run with their own trip, and the slower one
+* counts.
 
 set ramp_worst = -99
 set ramps = 0
@@ -221,13 +223,7 @@ foreach low 0 21e-3
     set ramp_trip = $trip_trough
   end
   alterparam drop = $low
-  alterparam slope = 0
   alterparam dvfb = $ramp_trip
-  reset
-  run
-  linearize v(xdut.x1)
-  let x1_trip = v(xdut.x1)
-  set trip_plot = $curplot
 
   foreach sign 1 -1
     set early = 8e-9
@@ -255,18 +251,7 @@ foreach low 0 21e-3
         set early = $trial
         set found = 1
         set strobe_time = "$&strobe"
-        set start_time = "$&phase_start"
-        linearize v(xdut.x1)
-        let moved = $sign * (v(xdut.x1) - {$trip_plot}.x1_trip)
-        let crossing = -99
-        let moved_end = -99
-        meas tran crossing when moved=0 cross=last from=16n to=$strobe_time
-        meas tran moved_end find moved at=$strobe_time
-        if moved_end gt 0
-          if crossing lt $start_time
-            let crossing = $start_time
-          end
-        end
+        let crossing = max($trial, phase_start)
         set crossing_time = "$&crossing"
       else
         set late = $trial
@@ -275,7 +260,7 @@ foreach low 0 21e-3
       set step = "$&next"
     end
     if $found = 1
-      if $crossing_time gt 0
+      if $strobe_time gt $crossing_time
         let delay = 1e9 * ($strobe_time - $crossing_time)
         let worst = max(delay, $ramp_worst)
         set ramp_worst = "$&worst"

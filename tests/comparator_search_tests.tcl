@@ -82,18 +82,13 @@ if {[catch {comparator_run long_delay $ideal "offset=0.3m delay=10n"} found]} {
 # Missing results
 # ------------------------------------------------------------------------------
 
-# A trip outside the -4 to 4 mV search, or a comparator without X1, gives no
-# trip and no ramp delay.
+# A trip outside the -4 to 4 mV search gives no trip and no ramp delay.
 set channel [open $ideal r]
 set text [read $channel]
 close $channel
-set renamed [file join $scratch comparator_no_x1.inc]
-set channel [open $renamed w]
-puts $channel [string map {"X1 " "XIN "} $text]
-close $channel
 
-foreach {name include offset} [list beyond_high $ideal 4.05m beyond_low $ideal -4.05m no_x1 $renamed 0.3m] {
-    if {[catch {comparator_run $name $include "offset=$offset delay=1n"} found]} {
+foreach {name offset} {beyond_high 4.05m beyond_low -4.05m} {
+    if {[catch {comparator_run $name $ideal "offset=$offset delay=1n"} found]} {
         record comparator_search.$name 0 $found
         continue
     }
