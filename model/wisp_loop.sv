@@ -19,9 +19,12 @@ module wisp_loop #(
     parameter real OFFSET_B = 0.0,       // trip point shift of copy B at VFB (V)
     parameter real tau_D    = 9.6e-9,    // derivative lead in VOUT terms (s)
 
-    // timing
-    parameter real T_CLKC   = 0.5e-9,    // CLK edge to CLKC (s)
-    parameter real W_CLKC   = 1.0e-9,    // CLKC pulse width (s)
+    // timing, phase generator at tt
+    parameter real T_SEL    = 0.21e-9,   // CLK edge to SEL (s)
+    parameter real T_HOLD   = 0.28e-9,   // CLK edge to the end of the ending phase (s)
+    parameter real T_PHASE  = 0.78e-9,   // CLK edge to the start of the next phase (s)
+    parameter real T_CLKC   = 0.79e-9,   // CLK edge to CLKC (s)
+    parameter real W_CLKC   = 0.46e-9,   // CLKC pulse width (s)
     parameter real T_ARRAY  = 0.8e-9,    // EN to array current step (s)
     parameter real DT       = 0.05e-9,   // integration step (s)
     parameter real VSTART   = 0.0        // VOUT at time zero (V)
@@ -31,6 +34,8 @@ module wisp_loop #(
     output logic        clk,
     output logic        clkc,
     output logic        sel,
+    output logic        hold_a,
+    output logic        hold_b,
     output logic        cmpa,
     output logic        cmpb,
     output real         vout,
@@ -40,8 +45,10 @@ module wisp_loop #(
 );
 
     // Iu and Gu are the power_array bench's unit_ua and unit_gout_us at tt.
-    // T_ARRAY is what is left of the 1.3 ns from the CLK edge to the current
-    // step once CLKC has come. Delays are in seconds, scaled to the 1 ns unit.
+    // The phase timing is the phase generator's at tt (schematic). T_ARRAY
+    // covers the controller's output, the drivers and the switches, so with
+    // EN steered at the end of the phase the current steps about 1.1 ns after
+    // the CLK edge. Delays are in seconds, scaled to the 1 ns unit.
     localparam real NS = 1e9;
 
     logic [31:0] units_on;
@@ -51,18 +58,30 @@ module wisp_loop #(
     // Clocks
     // ------------------------------------------------------------------------
     // CLK runs at f / 2, so every edge is a decision. SEL follows CLK, high
-    // after a rising edge, and CLKC pulses T_CLKC after each edge.
+    // after a rising edge. hold_a is high while PHI2 (copy A's compare phase)
+    // is low and hold_b while PHI1 is low, so both are high in the gap
+    // between the phases. After each edge SEL switches first, the ending
+    // phase stops, the next phase starts and CLKC pulses, in that order.
 
     initial begin
-        clk  = 1'b0;
-        clkc = 1'b0;
+        clk    = 1'b0;
+        clkc   = 1'b0;
+        sel    = 1'b0;
+        hold_a = 1'b0;
+        hold_b = 1'b1;
     end
 
     always #(NS / f) clk = ~clk;
 
-    assign sel = clk;
-
     always @(clk) begin
+        sel <= #(NS * T_SEL) clk;
+        if (clk) begin
+            hold_a <= #(NS * T_HOLD) 1'b1;
+            hold_b <= #(NS * T_PHASE) 1'b0;
+        end else begin
+            hold_b <= #(NS * T_HOLD) 1'b1;
+            hold_a <= #(NS * T_PHASE) 1'b0;
+        end
         clkc <= #(NS * T_CLKC) 1'b1;
         clkc <= #(NS * (T_CLKC + W_CLKC)) 1'b0;
     end

@@ -6,25 +6,35 @@
 
 module wisp_ctrl_reset_tb;
 
-    localparam int  UNITS = 32;
-    localparam real HALF  = 8.333;   // CLK half period (ns)
+    localparam int  UNITS   = 32;
+    localparam real HALF    = 8.333;   // CLK half period (ns)
+    localparam real T_SEL   = 0.21;    // CLK edge to SEL (ns)
+    localparam real T_HOLD  = 0.28;    // CLK edge to the end of the ending phase (ns)
+    localparam real T_PHASE = 0.78;    // CLK edge to the start of the next phase (ns)
+    localparam real T_CLKC  = 0.79;    // CLK edge to CLKC (ns)
+    localparam real W_CLKC  = 0.46;    // CLKC pulse width (ns)
 
-    logic             clk   = 1'b0;
-    logic             clkc  = 1'b0;
-    logic             rst_n = 1'b0;
-    logic             sel, cmpa, cmpb;
+    logic             clk          = 1'b0;
+    logic             clkc         = 1'b0;
+    logic             rst_n        = 1'b0;
+    logic             sel          = 1'b0;
+    logic             phase_hold_a = 1'bx;
+    logic             phase_hold_b = 1'bx;
+    logic             hold_a, hold_b, cmpa, cmpb;
     logic [UNITS-1:0] en;
     logic [UNITS-1:0] unknown = '0;
     int               seed    = 7;
     int               samples = 0;
 
     wisp_ctrl dut (
-        .clkc  (clkc),
-        .rst_n (rst_n),
-        .sel   (sel),
-        .cmpa  (cmpa),
-        .cmpb  (cmpb),
-        .en    (en)
+        .clkc   (clkc),
+        .rst_n  (rst_n),
+        .sel    (sel),
+        .cmpa   (cmpa),
+        .cmpb   (cmpb),
+        .hold_a (hold_a),
+        .hold_b (hold_b),
+        .en     (en)
     );
 
     // ------------------------------------------------------------------------
@@ -33,8 +43,10 @@ module wisp_ctrl_reset_tb;
     // The copies start unknown, as a comparator latch does at power-up, and
     // decide at their own edges from the first one on. The code climbs for
     // 40 decisions, so that every group is clocked, and then walks at random.
-
-    assign sel = clk;
+    // The phase timing is the phase generator's at tt. The latch holds are
+    // unknown until the clock has set the phases, and are driven unknown for
+    // as long as reset is held, so a steering path that reset does not block
+    // shows up as unknown bits.
 
     initial begin
         #10.0;
@@ -42,9 +54,20 @@ module wisp_ctrl_reset_tb;
     end
 
     always @(clk) begin
-        #0.5 clkc = 1'b1;
-        #1.0 clkc = 1'b0;
+        sel <= #(T_SEL) clk;
+        if (clk) begin
+            phase_hold_a <= #(T_HOLD) 1'b1;
+            phase_hold_b <= #(T_PHASE) 1'b0;
+        end else begin
+            phase_hold_b <= #(T_HOLD) 1'b1;
+            phase_hold_a <= #(T_PHASE) 1'b0;
+        end
+        clkc <= #(T_CLKC) 1'b1;
+        clkc <= #(T_CLKC + W_CLKC) 1'b0;
     end
+
+    assign hold_a = rst_n ? phase_hold_a : 1'bx;
+    assign hold_b = rst_n ? phase_hold_b : 1'bx;
 
     int decisions = 0;
 
@@ -63,22 +86,28 @@ module wisp_ctrl_reset_tb;
     // Reset is asserted from time zero with the clock stopped, sees a single
     // CLKC pulse, and is released between pulses with the clock running. More
     // pulses under reset would shift a missing reset's unknowns out of the
-    // code and hide it. Every output bit that reads x or z at a sample after
-    // the release counts once.
+    // code and hide it. EN is sampled once under reset after that pulse, and
+    // after the release both while steering is on and after CLKC. Every
+    // output bit that reads x or z at a sample counts once.
+
+    task automatic sample;
+        for (int index = 0; index < UNITS; index++) begin
+            if (en[index] !== 1'b0 && en[index] !== 1'b1) begin
+                unknown[index] = 1'b1;
+            end
+        end
+        samples++;
+    endtask
 
     initial begin
         @(posedge clk);
-        #4.0 rst_n = 1'b1;
+        #3.0 sample;
+        #1.0 rst_n = 1'b1;
 
         repeat (160) begin
             @(clk);
-            #3.0;
-            for (int index = 0; index < UNITS; index++) begin
-                if (en[index] !== 1'b0 && en[index] !== 1'b1) begin
-                    unknown[index] = 1'b1;
-                end
-            end
-            samples++;
+            #0.5 sample;
+            #2.5 sample;
         end
 
         $display("%0d samples, unknown bits %b", samples, unknown);
