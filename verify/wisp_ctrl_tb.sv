@@ -579,9 +579,9 @@ module wisp_ctrl_tb;
     // R8 with steering: thermometer codes planted at random, and every
     // decision read at random by each flip-flop
     task automatic case_split_steering;
-        int prior  = failures;
+        int prior      = failures;
         int split_base = splits;
-        int moved  = 0;
+        int moved      = 0;
         int code;
         closed = 1'b0;
         r8     = 1'b1;
@@ -618,7 +618,8 @@ module wisp_ctrl_tb;
         expect_code("R13 bubble clocked out", 1);
 
         // nine below the edge, kept through steps both ways, then stepped out
-        // (the down step that takes the bubble out of flop 0 leaves the code)
+        // The down step that shifts the bubble out of flop 0 leaves the code
+        // as it is, so six steps down end at code 9.
         want_a = 1'b1;
         want_b = 1'b1;
         decisions(20);
