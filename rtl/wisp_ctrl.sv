@@ -31,6 +31,7 @@ module wisp_ctrl #(
     logic                taken_section_clock;
     logic                taken_clock;
     logic                taken;
+    logic                armed;
     logic                steering;
 
     // decision select
@@ -111,11 +112,16 @@ module wisp_ctrl #(
         .gated  (taken_clock)
     );
 
+    // A reset released between a CLKC and the next CLK edge would otherwise
+    // steer a decision that no CLKC loads, so steering waits for the first
+    // CLKC after the release.
     always_ff @(posedge taken_clock or negedge rst_n) begin
         if (!rst_n) begin
             taken <= 1'b0;
+            armed <= 1'b0;
         end else begin
             taken <= sel;
+            armed <= 1'b1;
         end
     end
 
@@ -123,7 +129,7 @@ module wisp_ctrl #(
     // Once the selected copy's latch holds and before the register has taken
     // its decision, EN shows the next code, so the array steps without
     // waiting for CLKC. SEL may change on either side of the phase's end.
-    assign steering = rst_n & (sel ^ taken) & (sel ? hold_a : hold_b);
+    assign steering = armed & (sel ^ taken) & (sel ? hold_a : hold_b);
     assign en       = steering ? next : state;
 
 endmodule
