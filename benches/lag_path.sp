@@ -15,7 +15,7 @@ vhold hold_src 0 pwl(0 0.894 120n 0.894 120.2n 0.906)
 rhold hold_src vout 0.2
 
 .ic v(vout)=0.894 v(xdut.vfb)=0.447
-.tran 0.1n 220n
+.tran 0.1n 220n 0 1n
 
 .control
 set wr_singlescale

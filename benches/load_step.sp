@@ -31,7 +31,7 @@ iload  load 0 pwl(0 0 20n 0 70n 1m
 
 .ic v(vout)=0.9 v(xdut.vfb)=0.45
 
-.tran 0.1n 2.46u
+.tran 0.1n 2.46u 0 1n
 
 .control
 set wr_singlescale

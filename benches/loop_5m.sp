@@ -23,7 +23,7 @@ iload  load 0 pwl(0 0 20n 0 220n {iload})
 * at ff_cold.
 .ic v(xdut.xcmpa.x1)={0.45*vdd} v(xdut.xcmpa.x2)={0.45*vdd} v(xdut.xcmpa.x3)={0.45*vdd}
 
-.tran 0.1n 1.2u
+.tran 0.1n 1.2u 0 1n
 
 .control
 set wr_singlescale

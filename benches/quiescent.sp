@@ -17,7 +17,7 @@ vvin vin_src 0 {vdd}
 * The controller's cells put a 1 us run at 16 CPU minutes. Both currents are
 * flat from 0.1 us on, so the run stops at 0.3 us and its second half is
 * averaged.
-.tran 0.1n 0.3u
+.tran 0.1n 0.3u 0 1n
 
 .control
 set wr_singlescale

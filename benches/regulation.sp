@@ -16,7 +16,7 @@ vvin vin_src 0 pwl(0 0 100n {vdd})
 vsense vout load 0
 iload  load 0 pwl(0 0 110n 0 160n 0.2m 2u 0.2m 2.05u 1m 2.8u 1m 2.9u 5m)
 
-.tran 0.1n 3.65u
+.tran 0.1n 3.65u 0 1n
 
 .control
 set wr_singlescale
