@@ -158,14 +158,15 @@ xsel_n       SEL        clkb       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u n
 * Latch holds
 * ------------------------------------------------------------------------------
 * HOLDA is high while PHI2 is low, so copy A's latch holds, and HOLDB likewise
-* for PHI1. Each is an inverter on the same node as the phase's complement, so
-* it rises with the phase's end and the controller steers without waiting for
-* CLKC.
+* for PHI1. Each is an inverter on its NOR, which turns the phase off, so the
+* controller steers without waiting for CLKC. A tap after the NOR's split
+* into PHIx and PHIxB delayed one against the other and moved both copies'
+* trips by about -1.3 mV, and the NOR loads both alike.
 
-xholda_p     HOLDA      ph2_t      VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one buffer input and wire
-xholda_n     HOLDA      ph2_t      VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xholdb_p     HOLDB      ph1_t      VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one buffer input and wire
-xholdb_n     HOLDB      ph1_t      VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+xholda_p     HOLDA      nor2       VIN        VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u  ; one buffer input and wire
+xholda_n     HOLDA      nor2       VSS        VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xholdb_p     HOLDB      nor1       VIN        VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u  ; one buffer input and wire
+xholdb_n     HOLDB      nor1       VSS        VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
 * Wire loads
