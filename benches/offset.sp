@@ -55,11 +55,9 @@ rout  vout_src vout 0.2
 vclk  clk_src 0 pulse({vdd} 0 {first} 100p 100p {period / 2 - 100p} {period})
 rclk  clk_src clk 200
 
-xphase vin 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkc sel holda holdb phase_generator
+xphase vin 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkc sel phase_generator
 xbclkc clkc_buf clkc vin 0 sg13g2_buf_1
 xbsel  sel_buf  sel  vin 0 sg13g2_buf_1
-xbha   holda_buf holda vin 0 sg13g2_buf_1
-xbhb   holdb_buf holdb vin 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Comparators and their loads

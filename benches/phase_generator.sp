@@ -19,7 +19,7 @@ vpin   vin      vin_pg 0
 vclk   clk_src  0 pulse(0 {vdd} 2n 100p 100p 8.2335n 16.667n)
 rclk   clk_src  clk 200
 
-xdut   vin_pg 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkc sel holda holdb phase_generator
+xdut   vin_pg 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb clkc sel phase_generator
 
 * ------------------------------------------------------------------------------
 * Comparator copies A and B
@@ -42,8 +42,6 @@ xbclkc clkc_buf clkc vin 0 sg13g2_buf_1
 xbsel  sel_buf  sel  vin 0 sg13g2_buf_1
 xbcmpa cmpa_buf cmpa vin 0 sg13g2_buf_1
 xbcmpb cmpb_buf cmpb vin 0 sg13g2_buf_1
-xbha   holda_buf holda vin 0 sg13g2_buf_1
-xbhb   holdb_buf holdb vin 0 sg13g2_buf_1
 
 .tran 5p 55n
 

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Clock phases
 * ------------------------------------------------------------------------------
-xphase VIN VSS CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB CLKC SEL HOLDA HOLDB phase_generator
+xphase VIN VSS CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB CLKC SEL phase_generator
 
 * ------------------------------------------------------------------------------
 * Comparators in ping-pong
@@ -33,12 +33,10 @@ xbufb  CMPB_B  CMPB  VIN VSS sg13g2_buf_1
 xbufs  SEL_B   SEL   VIN VSS sg13g2_buf_1
 xbufc  CLKC_B  CLKC  VIN VSS sg13g2_buf_4
 xbufr  RST_B   RST_N VIN VSS sg13g2_buf_1
-xbufha HOLDA_B HOLDA VIN VSS sg13g2_buf_1
-xbufhb HOLDB_B HOLDB VIN VSS sg13g2_buf_1
 
 * The loop benches define wisp_ctrl through d_cosim, the quiescent bench as
 * the routed kit cells.
-xctrl VIN VSS CLKC_B RST_B SEL_B CMPA_B CMPB_B HOLDA_B HOLDB_B EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 EN16 EN17 EN18 EN19 EN20 EN21 EN22 EN23 EN24 EN25 EN26 EN27 EN28 EN29 EN30 EN31 wisp_ctrl
+xctrl VIN VSS CLKC_B RST_B SEL_B CMPA_B CMPB_B EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 EN16 EN17 EN18 EN19 EN20 EN21 EN22 EN23 EN24 EN25 EN26 EN27 EN28 EN29 EN30 EN31 wisp_ctrl
 
 * ------------------------------------------------------------------------------
 * Power path

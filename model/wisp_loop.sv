@@ -20,9 +20,7 @@ module wisp_loop #(
     parameter real tau_D    = 9.6e-9,    // derivative lead in VOUT terms (s)
 
     // timing, phase generator at tt
-    parameter real T_SEL    = 0.21e-9,   // CLK edge to SEL (s)
-    parameter real T_HOLD   = 0.28e-9,   // CLK edge to the end of the ending phase (s)
-    parameter real T_PHASE  = 0.78e-9,   // CLK edge to the start of the next phase (s)
+    parameter real T_SEL    = 0.33e-9,   // CLK edge to SEL, after the ending phase (s)
     parameter real T_CLKC   = 0.79e-9,   // CLK edge to CLKC (s)
     parameter real W_CLKC   = 0.46e-9,   // CLKC pulse width (s)
     parameter real T_ARRAY  = 0.8e-9,    // EN to array current step (s)
@@ -34,8 +32,6 @@ module wisp_loop #(
     output logic        clk,
     output logic        clkc,
     output logic        sel,
-    output logic        hold_a,
-    output logic        hold_b,
     output logic        cmpa,
     output logic        cmpb,
     output real         vout,
@@ -58,30 +54,19 @@ module wisp_loop #(
     // Clocks
     // ------------------------------------------------------------------------
     // CLK runs at f / 2, so every edge is a decision. SEL follows CLK, high
-    // after a rising edge. hold_a is high while PHI2 (copy A's compare phase)
-    // is low and hold_b while PHI1 is low, so both are high in the gap
-    // between the phases. After each edge SEL switches first, the ending
-    // phase stops, the next phase starts and CLKC pulses, in that order.
+    // after a rising edge. It turns once the ending compare phase has
+    // stopped and that copy's latch holds, and CLKC pulses after it.
 
     initial begin
         clk    = 1'b0;
         clkc   = 1'b0;
         sel    = 1'b0;
-        hold_a = 1'b0;
-        hold_b = 1'b1;
     end
 
     always #(NS / f) clk = ~clk;
 
     always @(clk) begin
         sel <= #(NS * T_SEL) clk;
-        if (clk) begin
-            hold_a <= #(NS * T_HOLD) 1'b1;
-            hold_b <= #(NS * T_PHASE) 1'b0;
-        end else begin
-            hold_b <= #(NS * T_HOLD) 1'b1;
-            hold_a <= #(NS * T_PHASE) 1'b0;
-        end
         clkc <= #(NS * T_CLKC) 1'b1;
         clkc <= #(NS * (T_CLKC + W_CLKC)) 1'b0;
     end

@@ -12,8 +12,6 @@ module wisp_ctrl #(
     input  logic             sel,
     input  logic             cmpa,
     input  logic             cmpb,
-    input  logic             hold_a,
-    input  logic             hold_b,
     output logic [UNITS-1:0] en
 );
 
@@ -35,7 +33,7 @@ module wisp_ctrl #(
     logic                steering;
 
     // decision select
-    // SEL is high after a rising CLK edge, when copy A has just latched.
+    // SEL is high from the end of copy A's compare phase to the end of B's.
     assign up = sel ? cmpa : cmpb;
 
     // each flip-flop's view of the decision
@@ -126,10 +124,10 @@ module wisp_ctrl #(
     end
 
     // steering
-    // Once the selected copy's latch holds and before the register has taken
-    // its decision, EN shows the next code, so the array steps without
-    // waiting for CLKC. SEL may change on either side of the phase's end.
-    assign steering = armed & (sel ^ taken) & (sel ? hold_a : hold_b);
+    // SEL turns to a copy when that copy's compare phase ends and its latch
+    // holds. From then until the register has taken the decision, EN shows
+    // the next code, so the array steps without waiting for CLKC.
+    assign steering = armed & (sel ^ taken);
     assign en       = steering ? next : state;
 
 endmodule

@@ -5,7 +5,7 @@
 // vlnggen orders the ports of the top module by its own rules, so the
 // wrapper has exactly one input vector and one output vector.
 module wisp_ctrl_cosim (
-    input  logic [6:0]  pins_in,
+    input  logic [4:0]  pins_in,
     output logic [31:0] pins_out
 );
 
@@ -15,8 +15,6 @@ module wisp_ctrl_cosim (
         .sel    (pins_in[2]),
         .cmpa   (pins_in[3]),
         .cmpb   (pins_in[4]),
-        .hold_a (pins_in[5]),
-        .hold_b (pins_in[6]),
         .en     (pins_out)
     );
 

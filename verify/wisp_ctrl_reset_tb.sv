@@ -8,19 +8,15 @@ module wisp_ctrl_reset_tb;
 
     localparam int  UNITS   = 32;
     localparam real HALF    = 8.333;   // CLK half period (ns)
-    localparam real T_SEL   = 0.21;    // CLK edge to SEL (ns)
-    localparam real T_HOLD  = 0.28;    // CLK edge to the end of the ending phase (ns)
-    localparam real T_PHASE = 0.78;    // CLK edge to the start of the next phase (ns)
+    localparam real T_SEL   = 0.33;    // CLK edge to SEL, after the ending phase (ns)
     localparam real T_CLKC  = 0.79;    // CLK edge to CLKC (ns)
     localparam real W_CLKC  = 0.46;    // CLKC pulse width (ns)
 
     logic             clk          = 1'b0;
     logic             clkc         = 1'b0;
     logic             rst_n        = 1'b0;
-    logic             sel          = 1'b0;
-    logic             phase_hold_a = 1'bx;
-    logic             phase_hold_b = 1'bx;
-    logic             hold_a, hold_b, cmpa, cmpb;
+    logic             phase_sel    = 1'bx;
+    logic             sel, cmpa, cmpb;
     logic [UNITS-1:0] en;
     logic [UNITS-1:0] unknown = '0;
     int               seed    = 7;
@@ -32,8 +28,6 @@ module wisp_ctrl_reset_tb;
         .sel    (sel),
         .cmpa   (cmpa),
         .cmpb   (cmpb),
-        .hold_a (hold_a),
-        .hold_b (hold_b),
         .en     (en)
     );
 
@@ -43,10 +37,10 @@ module wisp_ctrl_reset_tb;
     // The copies start unknown, as a comparator latch does at power-up, and
     // decide at their own edges from the first one on. The code climbs for
     // 40 decisions, so that every group is clocked, and then walks at random.
-    // The phase timing is the phase generator's at tt. The latch holds are
-    // unknown until the clock has set the phases, and are driven unknown for
-    // as long as reset is held, so a steering path that reset does not block
-    // shows up as unknown bits.
+    // The phase timing is the phase generator's at tt. SEL is unknown until
+    // the clock has set the phases, and is driven unknown for as long as
+    // reset is held, so a steering path that reset does not block shows up
+    // as unknown bits.
 
     initial begin
         #10.0;
@@ -54,20 +48,12 @@ module wisp_ctrl_reset_tb;
     end
 
     always @(clk) begin
-        sel <= #(T_SEL) clk;
-        if (clk) begin
-            phase_hold_a <= #(T_HOLD) 1'b1;
-            phase_hold_b <= #(T_PHASE) 1'b0;
-        end else begin
-            phase_hold_b <= #(T_HOLD) 1'b1;
-            phase_hold_a <= #(T_PHASE) 1'b0;
-        end
+        phase_sel <= #(T_SEL) clk;
         clkc <= #(T_CLKC) 1'b1;
         clkc <= #(T_CLKC + W_CLKC) 1'b0;
     end
 
-    assign hold_a = rst_n ? phase_hold_a : 1'bx;
-    assign hold_b = rst_n ? phase_hold_b : 1'bx;
+    assign sel = rst_n ? phase_sel : 1'bx;
 
     int decisions = 0;
 

@@ -25,7 +25,7 @@ module wisp_ctrl_tb;
     // Loop and controller
     // ------------------------------------------------------------------------
 
-    logic             clk, clkc, sel, hold_a, hold_b;
+    logic             clk, clkc, sel;
     logic             loop_cmpa, loop_cmpb;
     logic             drive_a, drive_b, want_a, want_b;
     logic             closed, r8;
@@ -43,8 +43,6 @@ module wisp_ctrl_tb;
         .clk    (clk),
         .clkc   (clkc),
         .sel    (sel),
-        .hold_a (hold_a),
-        .hold_b (hold_b),
         .cmpa   (loop_cmpa),
         .cmpb   (loop_cmpb),
         .vout   (vout),
@@ -67,8 +65,6 @@ module wisp_ctrl_tb;
         .sel    (sel),
         .cmpa   (cmpa),
         .cmpb   (cmpb),
-        .hold_a (hold_a),
-        .hold_b (hold_b),
         .en     (en)
     );
 

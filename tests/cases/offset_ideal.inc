@@ -11,7 +11,7 @@
 bcmp CMP VSS v = v(VIN) * (0.5 - 0.5 * tanh((v(VFB) - v(VREF) - (v(AZE) - 0.5) * 10m) / 10u))
 .ends pda_comparator
 
-.subckt phase_generator VIN VSS CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB CLKC SEL HOLDA HOLDB
+.subckt phase_generator VIN VSS CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB CLKC SEL
 bphi1  PHI1   VSS v = v(CLK)
 bphi1b PHI1B  VSS v = v(VIN) - v(CLK)
 bphi2  PHI2   VSS v = v(VIN) - v(CLK)
@@ -22,8 +22,6 @@ bphi1eb PHI1EB VSS v = 0
 bphi2eb PHI2EB VSS v = 0
 bclkc  CLKC   VSS v = 0
 bsel   SEL    VSS v = v(CLK)
-bholda HOLDA  VSS v = v(CLK)
-bholdb HOLDB  VSS v = v(VIN) - v(CLK)
 .ends phase_generator
 
 .subckt sg13g2_buf_1 X A VDD VSS
