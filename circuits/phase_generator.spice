@@ -150,10 +150,13 @@ xxor_n4      xor_dn2    tap_b_n    VSS        VSS  sg13_lv_nmos w=0.24u l=0.13u 
 * ------------------------------------------------------------------------------
 * SEL
 * ------------------------------------------------------------------------------
-* SEL = PHI1 + CLK.not(PHI2). It turns to copy A when PHI2 ends and A's latch
-* holds, and back to B when PHI1 ends, so the controller steers from SEL
-* alone. CLK tells the two gaps apart. Both NOR nodes carry one gate input,
-* so each phase and its complement are delayed alike.
+* SEL = PHI1 + CLK.not(PHI2), taken from the NOR nodes. It turns to copy A
+* when PHI2 ends and A's latch holds, and back to B when PHI1 ends, so the
+* controller steers from SEL alone. CLK tells the two gaps apart. Both NOR
+* nodes carry one gate input, so each phase and its complement are delayed
+* alike. Taken from the phase pins instead, SEL came 0.3 ns later and left
+* only 0.2 ns of setup before CLKC at tt and ff_cold, so it is taken one
+* stage early and falls within 35 ps of PHI1's end.
 
 xselx_pa     selx_mid   clkb       VIN        VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0418p ps=1.12u pd=0.38u
 xselx_pb     selx       nor2       selx_mid   VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0418p ad=0.0748p ps=0.38u pd=1.12u
