@@ -9,5 +9,5 @@ set outputs {}
 for {set bit 0} {$bit < 32} {incr bit} {
     lappend outputs "en\[$bit\]"
 }
-set_io_pin_constraint -pin_names {clkc rst_n sel cmpa cmpb} -region bottom:*
+set_io_pin_constraint -pin_names {clkc rst_n sel cmpa cmpb hold_a hold_b} -region bottom:*
 set_io_pin_constraint -pin_names $outputs -region top:*

@@ -9,6 +9,7 @@ set settle   1.0
 set lead     0.6
 set sel_lead 0.85
 set hold_min 7.4
+set steer    0.5
 
 # ------------------------------------------------------------------------------
 # Clock
@@ -36,7 +37,7 @@ set_input_delay -max [expr {$period - $sel_lead}] -clock clkc [get_ports sel]
 set_input_delay -min $hold_min                    -clock clkc $data_inputs
 
 # kit buffers at the top drive every input, a stronger one for the clock
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmpa cmpb sel rst_n}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmpa cmpb sel hold_a hold_b rst_n}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clkc]
 
 # The reset is released asynchronously with every flip-flop at zero. Only the
@@ -55,3 +56,30 @@ set_output_delay -min 0                          -clock clkc [get_ports {en[*]}]
 
 # one array driver, 3 um of gate
 set_load 0.005 [get_ports {en[*]}]
+
+# ------------------------------------------------------------------------------
+# Steering
+# ------------------------------------------------------------------------------
+# While the selected latch holds, EN follows CMPA, CMPB, SEL, HOLD_A and HOLD_B
+# through logic alone. These paths are timed on a virtual clock from each
+# input's own change, and their clkc relationship is cut.
+# The array current must step 1.2 ns after the CLK edge at tt. HOLD_A rises
+# 0.28 ns after the edge, the top's buffers take 0.1 ns and the array 0.5 ns,
+# which leaves 1.2 - 0.28 - 0.1 - 0.5 = 0.32 ns to EN at tt. The routed CLKC
+# to EN path of the register alone was 1.56 times slower at the slow library
+# than at the typical one (0.905 against 0.581 ns), so the limit is
+# 0.32 * 1.56 = 0.5 ns, which binds at the slow corner.
+
+create_clock -name steer -period $period
+
+set steer_inputs [get_ports {cmpa cmpb sel hold_a hold_b}]
+set_input_delay  0                               -clock steer -add_delay $steer_inputs
+set_output_delay -max [expr {$period - $steer}] -clock steer -add_delay [get_ports {en[*]}]
+set_output_delay -min 0                          -clock steer -add_delay [get_ports {en[*]}]
+
+set_false_path -from [get_clocks clkc]  -to [get_clocks steer]
+set_false_path -from [get_clocks steer] -to [get_clocks clkc]
+
+# An exception through the input nets crashes this OpenSTA, so the cut names
+# the ports.
+set_false_path -from [get_clocks clkc] -through [get_ports {cmpa cmpb sel}] -to [get_ports {en[*]}]

@@ -7,8 +7,8 @@
 # the kit's SPICE library, whose .subckt lines give each cell's port order.
 
 namespace eval netlist {
-    variable ports {VIN VSS CLKC RST_N SEL CMPA CMPB}
-    variable pins  {clkc CLKC rst_n RST_N sel SEL cmpa CMPA cmpb CMPB}
+    variable ports {VIN VSS CLKC RST_N SEL CMPA CMPB HOLDA HOLDB}
+    variable pins  {clkc CLKC rst_n RST_N sel SEL cmpa CMPA cmpb CMPB hold_a HOLDA hold_b HOLDB}
 }
 
 proc netlist::slurp {path} {
