@@ -24,23 +24,34 @@ module wisp_ctrl #(
     logic [UNITS+1:0]    padded;
     logic [UNITS-1:0]    next;
     logic [GROUPS-1:0]   wanted;
+    logic [SECTIONS-1:0] section_wanted;
     logic [SECTIONS-1:0] section_clock;
     logic [UNITS-1:0]    state;
-    logic                taken_section_clock;
-    logic                taken_clock;
     logic                taken;
     logic                armed;
-    logic                steering;
+    logic                pending;
+
+    // Kept apart in synthesis, so that only the section and group at the
+    // code's edge see a decision or a steering edge.
+    (* keep *) logic [SECTIONS-1:0] section_up;
+    (* keep *) logic [SECTIONS-1:0] section_steering;
+    (* keep *) logic [GROUPS-1:0]   group_steering;
 
     // decision select
     // SEL is high from the end of copy A's compare phase to the end of B's.
     assign up = sel ? cmpa : cmpb;
 
     // each flip-flop's view of the decision
-    // The decision fans out to every flip-flop, and an unresolved CMP can be
-    // read differently at each one. The vector names that fan-out so that a
-    // testbench can force each view apart. Synthesis merges it into one net.
-    assign view = {UNITS{up}};
+    // The decision reaches only the sections at the code's edge, and within
+    // them every flip-flop, where an unresolved CMP can be read differently
+    // at each one. The vector names that fan-out so that a testbench can
+    // force each view apart. Elsewhere the view is 0, which leaves the state
+    // as it is, because every flip-flop there equals both its neighbours.
+    for (genvar section = 0; section < SECTIONS; section++) begin : g_section_up
+        assign section_wanted[section] = |wanted[section*MEMBERS +: MEMBERS];
+        assign section_up[section]     = up & section_wanted[section];
+        assign view[section*SECTION +: SECTION] = {SECTION{section_up[section]}};
+    end
 
     // thermometer shift
     // Each flip-flop takes its lower neighbour on a step up and its upper
@@ -59,7 +70,7 @@ module wisp_ctrl #(
     for (genvar section = 0; section < SECTIONS; section++) begin : g_section
         wisp_clock_gate gate (
             .clk    (clkc),
-            .enable (|wanted[section*MEMBERS +: MEMBERS]),
+            .enable (section_wanted[section]),
             .gated  (section_clock[section])
         );
     end
@@ -95,25 +106,15 @@ module wisp_ctrl #(
     end
 
     // copy last taken
-    // The flip-flop records which copy's decision the register holds. Its
-    // clock passes two always-enabled gates, so it changes with the group
-    // flip-flops and the end of steering meets the register's own change.
-    wisp_clock_gate taken_section_gate (
-        .clk    (clkc),
-        .enable (1'b1),
-        .gated  (taken_section_clock)
-    );
-
-    wisp_clock_gate taken_gate (
-        .clk    (taken_section_clock),
-        .enable (1'b1),
-        .gated  (taken_clock)
-    );
-
+    // The flip-flop records which copy's decision the register holds. It
+    // takes CLKC ungated, so it changes two gate delays before the group
+    // flip-flops, and the unit at the edge drops back for that long at the
+    // end of steering. Two always-enabled gates to match them drew more
+    // current than such a glitch is worth.
     // A reset released between a CLKC and the next CLK edge would otherwise
     // steer a decision that no CLKC loads, so steering waits for the first
     // CLKC after the release.
-    always_ff @(posedge taken_clock or negedge rst_n) begin
+    always_ff @(posedge clkc or negedge rst_n) begin
         if (!rst_n) begin
             taken <= 1'b0;
             armed <= 1'b0;
@@ -125,9 +126,20 @@ module wisp_ctrl #(
 
     // steering
     // SEL turns to a copy when that copy's compare phase ends and its latch
-    // holds. From then until the register has taken the decision, EN shows
-    // the next code, so the array steps without waiting for CLKC.
-    assign steering = armed & (sel ^ taken);
-    assign en       = steering ? next : state;
+    // holds. From then until the register has taken the decision, the group
+    // at the code's edge shows the next code, so the array steps without
+    // waiting for CLKC. The steering edge passes the section and group
+    // enables of the clock gates, so it reaches the edge group alone.
+    assign pending = armed & (sel ^ taken);
+
+    for (genvar section = 0; section < SECTIONS; section++) begin : g_section_steering
+        assign section_steering[section] = pending & section_wanted[section];
+    end
+
+    for (genvar group = 0; group < GROUPS; group++) begin : g_group_steering
+        assign group_steering[group] = section_steering[group/MEMBERS] & wanted[group];
+        assign en[group*GROUP +: GROUP] = group_steering[group] ? next[group*GROUP +: GROUP]
+                                                                 : state[group*GROUP +: GROUP];
+    end
 
 endmodule

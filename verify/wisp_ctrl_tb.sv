@@ -19,6 +19,7 @@ module wisp_ctrl_tb;
     localparam int  REPORTED        = 40;         // failures printed in full
     localparam real READ            = 0.1;        // CLK edge to the register's code, ahead of SEL (ns)
     localparam real SETTLE          = 3.0;        // CLK edge to the decision's check, after CLKC (ns)
+    localparam real SAMPLE          = 0.001;      // change to its reading by the EN monitor (ns)
     localparam real CLOCK_TO_OUTPUT = 0.43;       // kit flip-flop at the slow corner (ns)
 
     // ------------------------------------------------------------------------
@@ -183,6 +184,10 @@ module wisp_ctrl_tb;
 
     always @(en) begin : monitor
         realtime width;
+
+        // Each bit is judged on its value at the end of the time step, so a
+        // change undone within the same instant counts as no change.
+        #(SAMPLE);
         trace_time.push_back($realtime);
         trace_value.push_back(en);
 
