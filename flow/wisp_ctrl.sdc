@@ -5,11 +5,11 @@
 current_design wisp_ctrl
 
 set period   8.333
-set settle   1.0
+set settle   2.0
 set lead     0.6
 set sel_lead 0.55
 set hold_min 7.4
-set steer    0.42
+set steer    1.0
 
 # ------------------------------------------------------------------------------
 # Clock
@@ -51,8 +51,10 @@ set_false_path -from [get_ports rst_n]
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
-# Every EN bit must settle within 1 ns of CLKC, so the array current steps
-# inside the loop's lag budget.
+# With steering, EN follows CLKC only where the register's change meets the
+# end of steering and in the first decision after reset. Within 2 ns the edge
+# unit drops back for less than 2 ns at the end of steering, 1.2 uV on 1 nF,
+# and the register settles long before the next SEL turn.
 
 set_output_delay -max [expr {$period - $settle}] -clock clkc [get_ports {en[*]}]
 set_output_delay -min 0                          -clock clkc [get_ports {en[*]}]
@@ -66,12 +68,14 @@ set_load 0.005 [get_ports {en[*]}]
 # From SEL's turn to the register's CLKC, EN follows CMPA, CMPB and SEL
 # through logic alone. These paths are timed on a virtual clock from each
 # input's own change, and their clkc relationship is cut.
-# The array current must step 1.2 ns after the CLK edge at tt. SEL turns
-# 0.33 ns after the edge, the top's buffers take 0.1 ns and the array 0.5 ns,
-# which leaves 1.2 - 0.33 - 0.1 - 0.5 = 0.27 ns to EN at tt. The routed CLKC
-# to EN path of the register alone was 1.56 times slower at the slow library
-# than at the typical one (0.905 against 0.581 ns), so the limit is
-# 0.27 * 1.56 = 0.42 ns, which binds at the slow corner.
+# For the array current to step 1.2 ns after the CLK edge at tt, with SEL
+# turning 0.33 ns after the edge, 0.1 ns in the top's buffers and 0.5 ns in
+# the array, EN would have to follow SEL within 0.27 ns at tt, about 0.42 ns
+# at the slow library. One kit mux alone takes 0.36 ns there, so that can't be
+# met. The limit is set instead so that steering clearly beats the register.
+# At ss_cold CLKC comes 0.61 ns after SEL, and the register took 0.905 ns from
+# CLKC to EN before steering, 1.5 ns from SEL in all. Steering is held to
+# 1.0 ns at the slow library, two thirds of that.
 
 create_clock -name steer -period $period
 

@@ -31,11 +31,10 @@ module wisp_ctrl #(
     logic                armed;
     logic                pending;
 
-    // Kept apart in synthesis, so that only the section and group at the
-    // code's edge see a decision or a steering edge.
+    // Kept apart in synthesis, so that only the sections at the code's edge
+    // see a decision or a steering edge.
     (* keep *) logic [SECTIONS-1:0] section_up;
     (* keep *) logic [SECTIONS-1:0] section_steering;
-    (* keep *) logic [GROUPS-1:0]   group_steering;
 
     // decision select
     // SEL is high from the end of copy A's compare phase to the end of B's.
@@ -126,20 +125,15 @@ module wisp_ctrl #(
 
     // steering
     // SEL turns to a copy when that copy's compare phase ends and its latch
-    // holds. From then until the register has taken the decision, the group
-    // at the code's edge shows the next code, so the array steps without
-    // waiting for CLKC. The steering edge passes the section and group
-    // enables of the clock gates, so it reaches the edge group alone.
-    assign pending = armed & (sel ^ taken);
+    // holds. From then until the register has taken the decision, the
+    // sections at the code's edge show the next code, so the array steps
+    // without waiting for CLKC. Elsewhere the next code equals the register.
+    assign pending = sel ^ taken;
 
     for (genvar section = 0; section < SECTIONS; section++) begin : g_section_steering
-        assign section_steering[section] = pending & section_wanted[section];
-    end
-
-    for (genvar group = 0; group < GROUPS; group++) begin : g_group_steering
-        assign group_steering[group] = section_steering[group/MEMBERS] & wanted[group];
-        assign en[group*GROUP +: GROUP] = group_steering[group] ? next[group*GROUP +: GROUP]
-                                                                 : state[group*GROUP +: GROUP];
+        assign section_steering[section] = pending & armed & section_wanted[section];
+        assign en[section*SECTION +: SECTION] = section_steering[section] ? next[section*SECTION +: SECTION]
+                                                                         : state[section*SECTION +: SECTION];
     end
 
 endmodule
