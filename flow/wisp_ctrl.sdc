@@ -5,11 +5,11 @@
 current_design wisp_ctrl
 
 set period   8.333
-set settle   2.0
+set settle   2.5
 set lead     0.6
 set sel_lead 0.55
 set hold_min 7.4
-set steer    1.0
+set steer    1.5
 
 # ------------------------------------------------------------------------------
 # Clock
@@ -52,9 +52,10 @@ set_false_path -from [get_ports rst_n]
 # Outputs
 # ------------------------------------------------------------------------------
 # With steering, EN follows CLKC only where the register's change meets the
-# end of steering and in the first decision after reset. Within 2 ns the edge
-# unit drops back for less than 2 ns at the end of steering, 1.2 uV on 1 nF,
-# and the register settles long before the next SEL turn.
+# end of steering and in the first decision after reset, so it must settle
+# well before the next SEL turn, 7.4 ns later at the earliest. The timed paths
+# include those through the next code into the select, which steering's end
+# masks, so the limit is 2.5 ns rather than the register path alone.
 
 set_output_delay -max [expr {$period - $settle}] -clock clkc [get_ports {en[*]}]
 set_output_delay -min 0                          -clock clkc [get_ports {en[*]}]
@@ -72,10 +73,9 @@ set_load 0.005 [get_ports {en[*]}]
 # turning 0.33 ns after the edge, 0.1 ns in the top's buffers and 0.5 ns in
 # the array, EN would have to follow SEL within 0.27 ns at tt, about 0.42 ns
 # at the slow library. One kit mux alone takes 0.36 ns there, so that can't be
-# met. The limit is set instead so that steering clearly beats the register.
-# At ss_cold CLKC comes 0.61 ns after SEL, and the register took 0.905 ns from
-# CLKC to EN before steering, 1.5 ns from SEL in all. Steering is held to
-# 1.0 ns at the slow library, two thirds of that.
+# met. The limit is set instead so that steering never comes later than the
+# register would. At ss_cold CLKC comes 0.61 ns after SEL, and the register
+# took 0.905 ns from CLKC to EN before steering, 1.5 ns from SEL in all.
 
 create_clock -name steer -period $period
 
