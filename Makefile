@@ -56,8 +56,8 @@ controller:
 # ------------------------------------------------------------------------------
 # Controller flow and cell netlist
 # ------------------------------------------------------------------------------
-# The flow writes the routed steering delays that d_cosim takes, so it runs
-# before any loop bench. The cell netlist is the quiescent bench's
+# The flow writes the routed slow CLKC to EN delay that d_cosim takes, so it
+# runs before any loop bench. The cell netlist is the quiescent bench's
 # controller.
 
 flow: $(DELAY)

@@ -1,5 +1,5 @@
 * ==============================================================================
-* phase_generator.spice : non-overlapping phases, CLKC, SEL and holds
+* phase_generator.spice : non-overlapping phases, CLKC pulser and SEL
 * ==============================================================================
 
 .subckt phase_generator VIN VSS CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB CLKC SEL
@@ -138,36 +138,21 @@ xtap_bn_n    tap_b_n    VIN        tap_b_r    VSS  sg13_lv_nmos w=0.15u l=0.13u 
 xtap_bn_p    tap_b_n    VSS        tap_b_r    VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 
 * XOR as an AOI22, CLKC = not(a.b + a_n.b_n)
-xxor_p1      xor_up     tap_a_p    VIN        VIN  sg13_lv_pmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.0684p ps=1.4u pd=0.38u  ; stacks drive a buffer input and wire
-xxor_p2      xor_up     tap_b_p    VIN        VIN  sg13_lv_pmos w=0.36u l=0.13u ng=1 as=0.1224p ad=0.0684p ps=1.4u pd=0.38u
-xxor_p3      CLKC       tap_a_n    xor_up     VIN  sg13_lv_pmos w=0.36u l=0.13u ng=1 as=0.0684p ad=0.1224p ps=0.38u pd=1.4u
-xxor_p4      CLKC       tap_b_n    xor_up     VIN  sg13_lv_pmos w=0.36u l=0.13u ng=1 as=0.0684p ad=0.1224p ps=0.38u pd=1.4u
-xxor_n1      CLKC       tap_a_p    xor_dn1    VSS  sg13_lv_nmos w=0.24u l=0.13u ng=1 as=0.0456p ad=0.0816p ps=0.38u pd=1.16u
-xxor_n2      xor_dn1    tap_b_p    VSS        VSS  sg13_lv_nmos w=0.24u l=0.13u ng=1 as=0.0816p ad=0.0456p ps=1.16u pd=0.38u
-xxor_n3      CLKC       tap_a_n    xor_dn2    VSS  sg13_lv_nmos w=0.24u l=0.13u ng=1 as=0.0456p ad=0.0816p ps=0.38u pd=1.16u
-xxor_n4      xor_dn2    tap_b_n    VSS        VSS  sg13_lv_nmos w=0.24u l=0.13u ng=1 as=0.0816p ad=0.0456p ps=1.16u pd=0.38u
+xxor_p1      xor_up     tap_a_p    VIN        VIN  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.0855p ps=1.58u pd=0.38u  ; stacks drive a buffer input and wire
+xxor_p2      xor_up     tap_b_p    VIN        VIN  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.0855p ps=1.58u pd=0.38u
+xxor_p3      CLKC       tap_a_n    xor_up     VIN  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.0855p ad=0.153p ps=0.38u pd=1.58u
+xxor_p4      CLKC       tap_b_n    xor_up     VIN  sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.0855p ad=0.153p ps=0.38u pd=1.58u
+xxor_n1      CLKC       tap_a_p    xor_dn1    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ad=0.102p ps=0.38u pd=1.28u
+xxor_n2      xor_dn1    tap_b_p    VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.38u
+xxor_n3      CLKC       tap_a_n    xor_dn2    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ad=0.102p ps=0.38u pd=1.28u
+xxor_n4      xor_dn2    tap_b_n    VSS        VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.38u
 
 * ------------------------------------------------------------------------------
 * SEL
 * ------------------------------------------------------------------------------
-* SEL = PHI1 + CLK.not(PHI2), taken from the NOR nodes. It turns to copy A
-* when PHI2 ends and A's latch holds, and back to B when PHI1 ends, so the
-* controller steers from SEL alone. CLK tells the two gaps apart. Both NOR
-* nodes carry one gate input, so each phase and its complement are delayed
-* alike. Taken from the phase pins instead, SEL came 0.3 ns later and left
-* only 0.2 ns of setup before CLKC at tt and ff_cold, so it is taken one
-* stage early and falls within 35 ps of PHI1's end.
 
-xselx_pa     selx_mid   clkb       VIN        VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0418p ps=1.12u pd=0.38u
-xselx_pb     selx       nor2       selx_mid   VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0418p ad=0.0748p ps=0.38u pd=1.12u
-xselx_na     selx       clkb       VSS        VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xselx_nb     selx       nor2       VSS        VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xselb_pa     selb_mid   nor1       VIN        VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0418p ps=1.12u pd=0.38u
-xselb_pb     selb       selx       selb_mid   VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0418p ad=0.0748p ps=0.38u pd=1.12u
-xselb_na     selb       nor1       VSS        VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xselb_nb     selb       selx       VSS        VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsel_p       SEL        selb       VIN        VIN  sg13_lv_pmos w=0.22u l=0.13u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u  ; one buffer input and wire
-xsel_n       SEL        selb       VSS        VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsel_p       SEL        clkb       VIN        VIN  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; one buffer input and wire
+xsel_n       SEL        clkb       VSS        VSS  sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 
 * ------------------------------------------------------------------------------
 * Wire loads

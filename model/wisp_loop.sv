@@ -19,10 +19,9 @@ module wisp_loop #(
     parameter real OFFSET_B = 0.0,       // trip point shift of copy B at VFB (V)
     parameter real tau_D    = 9.6e-9,    // derivative lead in VOUT terms (s)
 
-    // timing, phase generator at tt
-    parameter real T_SEL    = 0.33e-9,   // CLK edge to SEL, after the ending phase (s)
-    parameter real T_CLKC   = 0.79e-9,   // CLK edge to CLKC (s)
-    parameter real W_CLKC   = 0.46e-9,   // CLKC pulse width (s)
+    // timing
+    parameter real T_CLKC   = 0.5e-9,    // CLK edge to CLKC (s)
+    parameter real W_CLKC   = 1.0e-9,    // CLKC pulse width (s)
     parameter real T_ARRAY  = 0.8e-9,    // EN to array current step (s)
     parameter real DT       = 0.05e-9,   // integration step (s)
     parameter real VSTART   = 0.0        // VOUT at time zero (V)
@@ -41,10 +40,8 @@ module wisp_loop #(
 );
 
     // Iu and Gu are the power_array bench's unit_ua and unit_gout_us at tt.
-    // The phase timing is the phase generator's at tt (schematic). T_ARRAY
-    // covers the controller's output, the drivers and the switches, so with
-    // EN steered at the end of the phase the current steps about 1.1 ns after
-    // the CLK edge. Delays are in seconds, scaled to the 1 ns unit.
+    // T_ARRAY is what is left of the 1.3 ns from the CLK edge to the current
+    // step once CLKC has come. Delays are in seconds, scaled to the 1 ns unit.
     localparam real NS = 1e9;
 
     logic [31:0] units_on;
@@ -54,19 +51,18 @@ module wisp_loop #(
     // Clocks
     // ------------------------------------------------------------------------
     // CLK runs at f / 2, so every edge is a decision. SEL follows CLK, high
-    // after a rising edge. It turns once the ending compare phase has
-    // stopped and that copy's latch holds, and CLKC pulses after it.
+    // after a rising edge, and CLKC pulses T_CLKC after each edge.
 
     initial begin
-        clk    = 1'b0;
-        clkc   = 1'b0;
-        sel    = 1'b0;
+        clk  = 1'b0;
+        clkc = 1'b0;
     end
 
     always #(NS / f) clk = ~clk;
 
+    assign sel = clk;
+
     always @(clk) begin
-        sel <= #(NS * T_SEL) clk;
         clkc <= #(NS * T_CLKC) 1'b1;
         clkc <= #(NS * (T_CLKC + W_CLKC)) 1'b0;
     end

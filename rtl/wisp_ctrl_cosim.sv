@@ -10,12 +10,12 @@ module wisp_ctrl_cosim (
 );
 
     wisp_ctrl #(.UNITS(32)) ctrl (
-        .clkc   (pins_in[0]),
-        .rst_n  (pins_in[1]),
-        .sel    (pins_in[2]),
-        .cmpa   (pins_in[3]),
-        .cmpb   (pins_in[4]),
-        .en     (pins_out)
+        .clkc  (pins_in[0]),
+        .rst_n (pins_in[1]),
+        .sel   (pins_in[2]),
+        .cmpa  (pins_in[3]),
+        .cmpb  (pins_in[4]),
+        .en    (pins_out)
     );
 
 endmodule

@@ -82,7 +82,7 @@ proc controller::bench {folder} {
     run $folder bench_compile.log [list [tool IVERILOG iverilog] -g2012 -o $image {*}$files]
     set output [run $folder bench.log [list [tool VVP vvp] -n $image]]
     foreach line [split $output "\n"] {
-        if {[regexp {^case |FAIL|steps checked} $line]} {
+        if {[regexp {^case |FAIL} $line]} {
             puts $line
         }
     }

@@ -4,8 +4,8 @@
 # ==============================================================================
 # Usage: tclsh scripts/controller_flow.tcl flow|timing
 # flow runs the stock flow into build/flow, then times the routed design and
-# writes the steering delays for d_cosim. timing only times the routed design
-# that flow left, and fails if the sources are newer.
+# writes the CLKC to EN delays for d_cosim. timing only times the routed
+# design that flow left, and fails if the sources are newer.
 
 namespace eval flow {
     variable root    [file normalize [file join [file dirname [info script]] ..]]
@@ -109,19 +109,12 @@ read_spef -corner fast $results/6_final.spef
 read_spef -corner typical $results/6_final.spef
 }]
     append text {
-# Each search frees the paths of the one before, so each is read before the next.
 foreach corner {slow fast typical} {
+    set ends [find_timing_paths -to [get_ports {en[*]}] -path_delay max -corner $corner]
+    set last [lindex [get_property [lindex $ends 0] points] end]
     puts "figure $corner setup_slack_ns [sta::worst_slack -max -corner $corner]"
     puts "figure $corner hold_slack_ns [sta::worst_slack -min -corner $corner]"
-
-    set clocked [find_timing_paths -from [get_clocks clkc] -to [get_ports {en[*]}] -path_delay max -corner $corner]
-    set last [lindex [get_property [lindex $clocked 0] points] end]
     puts "figure $corner clkc_to_en_ns [get_property $last arrival]"
-
-    set steered [find_timing_paths -from [get_clocks steer] -to [get_ports {en[*]}] -path_delay max -corner $corner]
-    set last [lindex [get_property [lindex $steered 0] points] end]
-    puts "figure $corner steering_slack_ns [get_property [lindex $steered 0] slack]"
-    puts "figure $corner steering_delay_ns [get_property $last arrival]"
 }
 set cells 0
 foreach inst [[ord::get_db_block] getInsts] {
@@ -161,22 +154,18 @@ proc flow::timing {} {
     if {[catch {exec openroad -no_init -no_splash -exit $script 2>@1} text]} {
         error "OpenROAD timing failed: [string range $text end-400 end]"
     }
-    set names {setup_slack_ns hold_slack_ns steering_slack_ns clkc_to_en_ns steering_delay_ns}
-    set found [parse_timing $text $corners [linsert $names end cells]]
-    set typical [parse_timing $text typical {clkc_to_en_ns steering_delay_ns}]
+    set found [parse_timing $text $corners {setup_slack_ns hold_slack_ns clkc_to_en_ns cells}]
+    set typical [parse_timing $text typical clkc_to_en_ns]
 
     foreach corner $corners {
-        foreach name $names {
+        foreach name {setup_slack_ns hold_slack_ns clkc_to_en_ns} {
             say ${name}_$corner [dict get $found $corner $name]
         }
     }
     say setup_slack_ns [worst $found setup_slack_ns]
     say hold_slack_ns [worst $found hold_slack_ns]
-    say steering_slack_ns [worst $found steering_slack_ns]
     say clkc_to_en_ns [dict get $found slow clkc_to_en_ns]
     say clkc_to_en_ns_typical [dict get $typical typical clkc_to_en_ns]
-    say steering_delay_ns [dict get $found slow steering_delay_ns]
-    say steering_delay_ns_typical [dict get $typical typical steering_delay_ns]
     say cells [dict get $found slow cells]
     say route_violations [parse_drc [file join $reports 5_route_drc.rpt]]
     return [dict merge $found $typical]
@@ -201,29 +190,15 @@ proc flow::run_flow {} {
         error "the flow failed, see [file join build flow flow.log]: $message"
     }
 
-    set text [delay_text [timing]]
+    set found [timing]
     set channel [open $delay w]
-    puts -nonewline $channel $text
+    puts $channel "* Written by scripts/controller_flow.tcl from the routed controller."
+    puts $channel "* CLKC to EN at the library corner whose supply is nearest the run's VIN."
+    foreach corner {slow typical fast} {
+        puts $channel [format ".param ctrl_delay_%s=%.4gn" $corner [dict get $found $corner clkc_to_en_ns]]
+    }
+    puts $channel ".param ctrl_delay={vdd < 1.14 ? ctrl_delay_slow : vdd > 1.26 ? ctrl_delay_fast : ctrl_delay_typical}"
     close $channel
-}
-
-# The include that d_cosim takes. Its delay is the steering path's, worst
-# input to worst EN bit, at the library corner whose supply is nearest the
-# run's VIN. CLKC to EN stays in a comment.
-proc flow::delay_text {found} {
-    set lines {}
-    lappend lines "* Written by scripts/controller_flow.tcl from the routed controller."
-    lappend lines "* Steering path to EN at the library corner whose supply is nearest the run's VIN."
-    foreach corner {slow typical fast} {
-        lappend lines [format ".param ctrl_delay_%s=%.4gn" $corner [dict get $found $corner steering_delay_ns]]
-    }
-    lappend lines ".param ctrl_delay={vdd < 1.14 ? ctrl_delay_slow : vdd > 1.26 ? ctrl_delay_fast : ctrl_delay_typical}"
-    set clocked {}
-    foreach corner {slow typical fast} {
-        lappend clocked [format "%s %.4g ns" $corner [dict get $found $corner clkc_to_en_ns]]
-    }
-    lappend lines "* CLKC to EN for reference: [join $clocked {, }]"
-    return "[join $lines \n]\n"
 }
 
 proc flow::main {arguments} {

@@ -229,10 +229,8 @@ proc lag::main {} {
 
     # The code climbs until VOUT is moved at 120 ns, and falls after it. The
     # steps around the move carry its charging spike and are left out.
-    # The first decision after the reset release is loaded at CLKC, because
-    # steering waits for the first CLKC, so the count starts after it.
     set delays [concat \
-        [edge_delays $times $clock $current $threshold 30e-9 115e-9] \
+        [edge_delays $times $clock $current $threshold 25e-9 115e-9] \
         [edge_delays $times $clock $current $threshold 125e-9 [lindex $times end]]]
     set path [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]
     set clkc [lag::clkc_delays $times $clock [measure::column $table clkc] $threshold 25e-9 [lindex $times end]]

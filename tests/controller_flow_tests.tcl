@@ -51,47 +51,6 @@ fails flow.no_output {no setup_slack_ns} {
     flow::parse_timing "" {slow fast} $names
 }
 
-# steering figures, typed here in place of a timing run
-set steering {figure slow setup_slack_ns 0.05
-figure slow hold_slack_ns 0.4
-figure slow clkc_to_en_ns 0.91
-figure slow steering_slack_ns -0.12
-figure slow steering_delay_ns 0.62
-figure fast setup_slack_ns 0.3
-figure fast hold_slack_ns 0.2
-figure fast clkc_to_en_ns 0.39
-figure fast steering_slack_ns 0.24
-figure fast steering_delay_ns 0.26
-figure typical clkc_to_en_ns 0.58
-figure typical steering_delay_ns 0.4
-}
-set steering_names {setup_slack_ns hold_slack_ns steering_slack_ns clkc_to_en_ns steering_delay_ns}
-set found [flow::parse_timing $steering {slow fast} $steering_names]
-set typical [flow::parse_timing $steering typical {clkc_to_en_ns steering_delay_ns}]
-near flow.steering_delay_slow [dict get $found slow steering_delay_ns] 0.62 1e-9
-near flow.steering_delay_typical [dict get $typical typical steering_delay_ns] 0.4 1e-9
-near flow.worst_steering [flow::worst $found steering_slack_ns] -0.12 1e-9
-set swapped [dict create fast [dict get $found fast] slow [dict get $found slow]]
-near flow.worst_steering_swapped [flow::worst $swapped steering_slack_ns] -0.12 1e-9
-
-fails flow.steering_garbled {steering_delay_ns at fast is not a finite number} {
-    flow::parse_timing [string map {{fast steering_delay_ns 0.26} {fast steering_delay_ns 0.2.6}} $steering] \
-        {slow fast} $steering_names
-}
-fails flow.steering_missing {no steering_slack_ns at the slow corner} {
-    flow::parse_timing [string map {{figure slow steering_slack_ns -0.12} {}} $steering] {slow fast} $steering_names
-}
-
-# the include takes the steering delays and keeps CLKC to EN in a comment
-set delay [split [flow::delay_text [dict merge $found $typical]] "\n"]
-record flow.delay_slow [expr {[lsearch -exact $delay ".param ctrl_delay_slow=0.62n"] >= 0}] "include: $delay"
-record flow.delay_typical [expr {[lsearch -exact $delay ".param ctrl_delay_typical=0.4n"] >= 0}] "include: $delay"
-record flow.delay_fast [expr {[lsearch -exact $delay ".param ctrl_delay_fast=0.26n"] >= 0}] "include: $delay"
-record flow.delay_clocked [expr {[lsearch -exact $delay "* CLKC to EN for reference: slow 0.91 ns, typical 0.58 ns, fast 0.39 ns"] >= 0}] \
-    "include: $delay"
-record flow.delay_one_choice [expr {[llength [lsearch -all -glob $delay ".param ctrl_delay=*"]] == 1}] "include: $delay"
-fails flow.delay_no_typical {key "typical" not known} {flow::delay_text $found}
-
 within flow.drc_two [flow::parse_drc [file join $cases drc_two.rpt]] 2 0
 within flow.drc_clean [flow::parse_drc [file join $cases drc_clean.rpt]] 0 0
 fails flow.drc_missing {no router report} {flow::parse_drc [file join $cases nothing.rpt]}
@@ -166,8 +125,6 @@ record netlist.no_fill [expr {[lsearch -glob $lines *sg13g2_fill_2*] < 0}] "the 
 record netlist.sense [expr {[lsearch -exact $lines "vsupply VIN VDD 0"] >= 0}] "no sense source"
 record netlist.header [expr {[lsearch -glob $lines ".subckt wisp_ctrl VIN VSS CLKC RST_N SEL CMPA CMPB EN0 EN1 * EN31"] >= 0}] \
     "subcircuit ports differ"
-record netlist.input_pins [expr {[netlist::node sel] eq "SEL" && [netlist::node {\cmpb }] eq "CMPB"}] \
-    "input pins: [netlist::node sel] [netlist::node {\cmpb }]"
 set capacitors [lsearch -all -inline -glob $lines {cwire*}]
 record netlist.capacitors [expr {[llength $capacitors] == 5 && [lsearch -glob $capacitors "* EN0 VSS 7.5e-15"] >= 0}] \
     "capacitors: $capacitors"

@@ -6,21 +6,17 @@
 
 module wisp_ctrl_tb;
 
-    localparam int  UNITS           = 32;
-    localparam real IU              = 374.7e-6;   // unit current of the model (A)
-    localparam real R_DIV           = 90e3;       // divider of the model (Ohm)
-    localparam real VREF            = 0.45;       // (V)
-    localparam real TARGET          = 0.9;        // (V)
-    localparam real BAND            = 1.0e-3;     // comparator input band, each view random (V)
-    localparam real MEAN_TOL        = 15e-3;      // mean VOUT about TARGET (V)
-    localparam real PEAK_TOL        = 30e-3;      // any VOUT sample about TARGET (V)
-    localparam real CODE_TOL        = 0.5;        // mean code about the load's (units)
-    localparam int  CODES           = 3;          // codes visited in a window, at most
-    localparam int  REPORTED        = 40;         // failures printed in full
-    localparam real READ            = 0.1;        // CLK edge to the register's code, ahead of SEL (ns)
-    localparam real SETTLE          = 3.0;        // CLK edge to the decision's check, after CLKC (ns)
-    localparam real SAMPLE          = 0.001;      // change to its reading by the EN monitor (ns)
-    localparam real CLOCK_TO_OUTPUT = 0.43;       // kit flip-flop at the slow corner (ns)
+    localparam int  UNITS    = 32;
+    localparam real IU       = 374.7e-6;   // unit current of the model (A)
+    localparam real R_DIV    = 90e3;       // divider of the model (Ohm)
+    localparam real VREF     = 0.45;       // (V)
+    localparam real TARGET   = 0.9;        // (V)
+    localparam real BAND     = 1.0e-3;     // comparator input band, each view random (V)
+    localparam real MEAN_TOL = 15e-3;      // mean VOUT about TARGET (V)
+    localparam real PEAK_TOL = 30e-3;      // any VOUT sample about TARGET (V)
+    localparam real CODE_TOL = 0.5;        // mean code about the load's (units)
+    localparam int  CODES    = 3;          // codes visited in a window, at most
+    localparam int  REPORTED = 40;         // failures printed in full
 
     // ------------------------------------------------------------------------
     // Loop and controller
@@ -61,12 +57,12 @@ module wisp_ctrl_tb;
     assign cmpb = closed ? loop_cmpb : drive_b;
 
     wisp_ctrl #(.UNITS(UNITS)) dut (
-        .clkc   (clkc),
-        .rst_n  (rst_n),
-        .sel    (sel),
-        .cmpa   (cmpa),
-        .cmpb   (cmpb),
-        .en     (en)
+        .clkc  (clkc),
+        .rst_n (rst_n),
+        .sel   (sel),
+        .cmpa  (cmpa),
+        .cmpb  (cmpb),
+        .en    (en)
     );
 
     // ------------------------------------------------------------------------
@@ -120,7 +116,7 @@ module wisp_ctrl_tb;
     endtask
 
     task automatic summary(input string name, input int prior);
-        $display("case %-16s %0d failures", name, failures - prior);
+        $display("case %-12s %0d failures", name, failures - prior);
     endtask
 
     // load's code: the units that carry the load and the divider at TARGET
@@ -128,128 +124,28 @@ module wisp_ctrl_tb;
         return (load + TARGET / R_DIV) / IU;
     endfunction
 
-    function automatic int distance(input int first, input int second);
-        return first > second ? first - second : second - first;
-    endfunction
-
-    function automatic logic [UNITS-1:0] thermometer_code(input int code);
-        logic [UNITS-1:0] full;
-        full = '1;
-        return code > 0 ? full >> (UNITS - code) : '0;
-    endfunction
-
-    // ------------------------------------------------------------------------
-    // Steering windows
-    // ------------------------------------------------------------------------
-    // A window opens at each CLK edge and closes one clock-to-output delay
-    // after the CLKC pulse ends. Outside the windows EN must hold the
-    // register's code, so it may move there only under reset or while the
-    // testbench plants a state.
-
-    bit      window_open  = 1'b0;
-    bit      planting     = 1'b0;
-    realtime window_start = 0.0;
-    realtime clkc_rise    = 0.0;
-    realtime released_at  = 0.0;
-
-    always @(clk) begin
-        window_open  = 1'b1;
-        window_start = $realtime;
-    end
-
-    always @(posedge clkc) clkc_rise = $realtime;
-
-    always @(negedge clkc) begin
-        #(CLOCK_TO_OUTPUT);
-        window_open = 1'b0;
-    end
-
-    always @(posedge rst_n) released_at = $realtime;
-
-    // ------------------------------------------------------------------------
-    // EN monitor
-    // ------------------------------------------------------------------------
-    // Every change of every EN bit is timed. A bit that changes twice within
-    // one window has made a pulse. Where the end of steering meets the
-    // register's own change a pulse of one clock-to-output delay is allowed,
-    // and in a zero-delay run it has no width at all.
-
-    realtime          changed_at [UNITS];
-    logic [UNITS-1:0] seen           = '0;
-    int               window_changes = 0;
-    int               short_pulses   = 0;
-    int               long_pulses    = 0;
-    realtime          trace_time  [$];
-    logic [UNITS-1:0] trace_value [$];
-
-    always @(en) begin : monitor
-        realtime width;
-
-        // Each bit is judged on its value at the end of the time step, so a
-        // change undone within the same instant counts as no change.
-        #(SAMPLE);
-        trace_time.push_back($realtime);
-        trace_value.push_back(en);
-
-        for (int index = 0; index < UNITS; index++) begin
-            if (en[index] !== seen[index]) begin
-                if (window_open) begin
-                    window_changes++;
-                end
-                width = $realtime - changed_at[index];
-                if (window_open && changed_at[index] >= window_start) begin
-                    if (width > CLOCK_TO_OUTPUT) begin
-                        long_pulses++;
-                        fail($sformatf("glitch: en[%0d] pulse of %0.3f ns in the steering window", index, width));
-                    end else begin
-                        short_pulses++;
-                    end
-                end
-                changed_at[index] = $realtime;
-            end
-        end
-        seen = en;
-
-        if (!window_open && rst_n === 1'b1 && !planting) begin
-            fail($sformatf("en moved between decisions, to %b", en));
-        end
-    end
-
     // ------------------------------------------------------------------------
     // Step checker
     // ------------------------------------------------------------------------
-    // Runs at every CLK edge, so at every decision. The codes that EN holds
-    // for longer than one clock-to-output delay must step once from the
-    // register's code to the next one, the code EN shows when CLKC comes must
-    // be the one the register loads, and that must be the step of a plain
-    // shift register. In the R8 cases each flip-flop reads the decision at
-    // random, in the loop only within BAND of the trip point.
+    // Runs at every CLK edge, so at every decision. In the R8 case, a decision
+    // taken with the comparator's input within BAND of its trip point is read
+    // at random by each flip-flop.
 
-    int               steps      = 0;
-    int               steered    = 0;
-    int               splits     = 0;
-    int               bubbles    = 0;
-    bit               counting   = 1'b0;
-    int               count      = 0;
-    int               unit_steps = 0;
-    int               unit_moves = 0;
-    realtime          last_start = 0.0;
+    int               steps   = 0;
+    int               splits  = 0;
+    int               bubbles = 0;
     logic [UNITS-1:0] views;
 
     always @(clk) begin : step_check
-        logic [UNITS-1:0] prior, expected, shown, held;
+        logic [UNITS-1:0] prior, expected;
         logic             decision;
-        realtime          start, ended;
-        int               moves, walked, farthest, counted;
+        int               change;
 
-        #(READ);
-        start    = $realtime;
+        #0.2;
         prior    = en;
         decision = clk ? cmpa : cmpb;
-        trace_time.delete();
-        trace_value.delete();
 
-        if (r8 && (!closed || (margin < BAND && margin > -BAND))) begin
+        if (r8 && closed && margin < BAND && margin > -BAND) begin
             views = $random(seed);
             force dut.view = views;
             if (views != '0 && views != '1) begin
@@ -260,72 +156,18 @@ module wisp_ctrl_tb;
             release dut.view;
         end
 
-        #(SETTLE - READ);
+        #3.0;
         steps++;
         expected = rst_n ? shifted(prior, views) : '0;
-        moves    = distance(code_of(expected), code_of(prior));
-
-        // codes held, and the code shown at CLKC
-        held     = prior;
-        shown    = prior;
-        walked   = 0;
-        farthest = 0;
-        for (int index = 0; index < trace_time.size(); index++) begin
-            ended = index + 1 < trace_time.size() ? trace_time[index + 1] : $realtime;
-            if (trace_time[index] < clkc_rise) begin
-                shown = trace_value[index];
-            end
-            if (ended - trace_time[index] > CLOCK_TO_OUTPUT && trace_value[index] !== held) begin
-                walked += distance(code_of(trace_value[index]), code_of(held));
-                held    = trace_value[index];
-                if (distance(code_of(held), code_of(prior)) > farthest) begin
-                    farthest = distance(code_of(held), code_of(prior));
-                end
-            end
-        end
-
+        change   = code_of(en) - code_of(prior);
         if ($isunknown(en)) begin
             fail($sformatf("step %0d: en is unknown (%b)", steps, en));
         end else if (en !== expected) begin
             fail($sformatf("step %0d: en %b, expected %b from %b, views %b",
                            steps, en, expected, prior, views));
-        end else if (farthest > 1) begin
-            fail($sformatf("step %0d: code moved by %0d", steps, farthest));
-        end else if (walked > moves) begin
-            fail($sformatf("step %0d: decision taken twice, en stepped %0d units for a move of %0d",
-                           steps, walked, moves));
-        end else if (walked < moves) begin
-            fail($sformatf("step %0d: decision lost, en stepped %0d units for a move of %0d",
-                           steps, walked, moves));
+        end else if (change > 1 || change < -1) begin
+            fail($sformatf("step %0d: code moved by %0d", steps, change));
         end
-
-        // The code shown at CLKC must be the one loaded, and from the second
-        // decision after a release every move must be shown before CLKC.
-        if (rst_n === 1'b1 && released_at < start) begin
-            if (shown !== prior) begin
-                steered++;
-                if (shown !== en) begin
-                    fail($sformatf("step %0d: en steered to %b, register loaded %b", steps, shown, en));
-                end
-            end else if (en !== prior && released_at < last_start) begin
-                fail($sformatf("step %0d: decision not steered before CLKC", steps));
-            end
-        end
-        last_start = start;
-
-        // code counted from the decisions alone
-        if (counting && rst_n === 1'b1) begin
-            counted     = count;
-            count       = decision ? count + 1 : count - 1;
-            count       = count < 0 ? 0 : (count > UNITS ? UNITS : count);
-            unit_moves += distance(count, counted);
-            unit_steps += walked;
-            if (code_of(en) != count) begin
-                fail($sformatf("step %0d: code %0d, counted %0d from the decisions", steps, code_of(en), count));
-                count = code_of(en);
-            end
-        end
-
         if (!thermometer(en)) begin
             bubbles++;
         end
@@ -395,8 +237,7 @@ module wisp_ctrl_tb;
     // reset held with the clock running, released, and asserted between
     // CLKC pulses
     task automatic case_reset;
-        int    prior = failures;
-        string edge_name;
+        int prior = failures;
         closed = 1'b0;
         want_a = 1'b1;
         want_b = 1'b1;
@@ -416,24 +257,6 @@ module wisp_ctrl_tb;
         rst_n = 1'b1;
         decisions(3);
         expect_code("reset released again", 3);
-
-        // released after each kind of edge
-        for (int kind = 0; kind < 2; kind++) begin
-            edge_name = kind == 0 ? "rising" : "falling";
-            rst_n     = 1'b0;
-            decisions(2);
-            if (kind == 0) begin
-                @(posedge clk);
-            end else begin
-                @(negedge clk);
-            end
-            #5;
-            rst_n = 1'b1;
-            #0.1;
-            expect_code($sformatf("released after a %s edge", edge_name), 0);
-            decisions(3);
-            expect_code($sformatf("three decisions after a %s edge", edge_name), 3);
-        end
         summary("reset", prior);
     endtask
 
@@ -499,145 +322,6 @@ module wisp_ctrl_tb;
         summary("select", prior);
     endtask
 
-    // decisions that meet the end of steering: one step up and back at every
-    // code, so across every group and section boundary both ways, saturation,
-    // and random decisions, with the code counted from the decisions alone
-    task automatic case_steering_end;
-        int prior = failures;
-        closed = 1'b0;
-        r8     = 1'b0;
-        want_a = 1'b0;
-        want_b = 1'b0;
-        decisions(40);
-
-        count      = code_of(en);
-        unit_steps = 0;
-        unit_moves = 0;
-        counting   = 1'b1;
-
-        for (int pass = 0; pass < 2; pass++) begin
-            for (int code = 0; code <= UNITS; code++) begin
-                want_a = pass == 0;
-                want_b = pass != 0;
-                decisions(4);
-                want_a = pass == 0;
-                want_b = pass == 0;
-                decisions(1);
-            end
-            want_a = pass == 0;
-            want_b = pass == 0;
-            decisions(6);
-        end
-
-        for (int index = 0; index < 600; index++) begin
-            want_a = $random(seed);
-            want_b = $random(seed);
-            decisions(1);
-        end
-
-        counting = 1'b0;
-        $display("  code counted from the decisions moved %0d units, en stepped %0d units", unit_moves, unit_steps);
-        if (unit_steps != unit_moves) begin
-            fail($sformatf("steering end: en stepped %0d units for %0d units of decisions", unit_steps, unit_moves));
-        end
-        if (unit_moves < 200) begin
-            fail($sformatf("steering end: only %0d units of decisions", unit_moves));
-        end
-        summary("steering_end", prior);
-    endtask
-
-    // every EN bit switched both ways, each step shown by steering first
-    task automatic case_glitch;
-        int prior        = failures;
-        int changes_base = window_changes;
-        int short_base   = short_pulses;
-        int long_base    = long_pulses;
-        closed = 1'b0;
-        r8     = 1'b0;
-
-        for (int pass = 0; pass < 2; pass++) begin
-            want_a = pass == 0;
-            want_b = pass == 0;
-            decisions(UNITS + 4);
-            for (int code = 0; code < UNITS; code++) begin
-                want_a = pass != 0;
-                want_b = pass == 0;
-                decisions(3);
-                want_a = pass != 0;
-                want_b = pass != 0;
-                decisions(1);
-            end
-        end
-
-        $display("  %0d en bit changes in steering windows, %0d pulses of %0.2f ns or less, %0d longer",
-                 window_changes - changes_base, short_pulses - short_base, CLOCK_TO_OUTPUT, long_pulses - long_base);
-        if (window_changes - changes_base < 4 * UNITS) begin
-            fail($sformatf("glitch: only %0d en changes in steering windows", window_changes - changes_base));
-        end
-        summary("glitch", prior);
-    endtask
-
-    // R8 with steering: thermometer codes planted at random, and every
-    // decision read at random by each flip-flop
-    task automatic case_split_steering;
-        int prior      = failures;
-        int split_base = splits;
-        int moved      = 0;
-        int code;
-        closed = 1'b0;
-        r8     = 1'b1;
-
-        for (int trial = 0; trial < 300; trial++) begin
-            code = $unsigned($random(seed)) % (UNITS + 1);
-            plant(thermometer_code(code));
-            decisions(1);
-            if (code_of(en) != code) begin
-                moved++;
-            end
-        end
-
-        r8 = 1'b0;
-        $display("  %0d split decisions, %0d moved the code", splits - split_base, moved);
-        if (splits - split_base < 200 || moved < 50) begin
-            fail($sformatf("split steering: %0d split decisions, %0d moves", splits - split_base, moved));
-        end
-        summary("split_steering", prior);
-    endtask
-
-    // R13's bubble clocked out with steering on
-    task automatic case_bubble_steering;
-        int prior = failures;
-        closed = 1'b0;
-        r8     = 1'b0;
-
-        // code 4 with flop 4 up and flop 3 down, then four steps down
-        want_a = 1'b0;
-        want_b = 1'b0;
-        decisions(2);
-        plant(32'b1_0111);
-        decisions(4);
-        expect_code("R13 bubble clocked out", 1);
-
-        // nine below the edge, kept through steps both ways, then stepped out
-        // The down step that shifts the bubble out of flop 0 leaves the code
-        // as it is, so six steps down end at code 9.
-        want_a = 1'b1;
-        want_b = 1'b1;
-        decisions(20);
-        plant(32'b0111_1111_1101_1111);
-        want_a = 1'b1;
-        want_b = 1'b0;
-        decisions(8);
-        if (thermometer(en) || code_of(en) != 14) begin
-            fail($sformatf("bubble steering: en %b after steps both ways", en));
-        end
-        want_a = 1'b0;
-        want_b = 1'b0;
-        decisions(6);
-        expect_code("bubble below the edge clocked out", 9);
-        summary("bubble_steering", prior);
-    endtask
-
     // the loop at the three loads
     task automatic case_regulation;
         int  prior = failures;
@@ -686,19 +370,17 @@ module wisp_ctrl_tb;
     // planted bubbles: the code keeps regulating, and a bubble leaves when
     // the code passes below it
     task automatic plant(input logic [UNITS-1:0] state);
-        planting = 1'b1;
-        dut.g_group[0].group_state = state[3:0];
-        dut.g_group[1].group_state = state[7:4];
-        dut.g_group[2].group_state = state[11:8];
-        dut.g_group[3].group_state = state[15:12];
-        dut.g_group[4].group_state = state[19:16];
-        dut.g_group[5].group_state = state[23:20];
-        dut.g_group[6].group_state = state[27:24];
-        dut.g_group[7].group_state = state[31:28];
+        dut.g_group[0].state = state[3:0];
+        dut.g_group[1].state = state[7:4];
+        dut.g_group[2].state = state[11:8];
+        dut.g_group[3].state = state[15:12];
+        dut.g_group[4].state = state[19:16];
+        dut.g_group[5].state = state[23:20];
+        dut.g_group[6].state = state[27:24];
+        dut.g_group[7].state = state[31:28];
         #0.1;
-        planting = 1'b0;
         if (en !== state) begin
-            fail($sformatf("plant: planted %b, en reads %b", state, en));
+            fail($sformatf("bubble: planted %b, en reads %b", state, en));
         end
     endtask
 
@@ -769,15 +451,11 @@ module wisp_ctrl_tb;
         case_reset;
         case_runs;
         case_select;
-        case_steering_end;
-        case_glitch;
-        case_split_steering;
-        case_bubble_steering;
         case_regulation;
         case_r8;
         case_bubble;
 
-        $display("%0d steps checked, %0d steered before CLKC", steps, steered);
+        $display("%0d steps checked", steps);
         $display("failures = %0d", failures);
         $finish;
     end
