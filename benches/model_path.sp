@@ -30,7 +30,7 @@ vhold hold_src 0 pwl(0 {top} 40n {top} 70n {rest} {tstep} {rest}
 rhold hold_src vout 0.2
 
 .ic v(vout)={top} v(xdut.vfb)={top / 2}
-.tran 0.1n {tstep + 40n} 0 1n
+.tran 0.1n {tstep + 40n}
 
 .control
 set wr_singlescale

@@ -19,7 +19,7 @@ vsense vout load 0
 iload  load 0 pwl(0 0 20n 0 70n {low} {tstep} {low} {tstep + edge} {high})
 
 .ic v(vout)=0.9 v(xdut.vfb)=0.45
-.tran 0.1n {stop} 0 1n
+.tran 0.1n {stop}
 
 .control
 set wr_singlescale

@@ -20,7 +20,7 @@ vhold hold_src 0 pwl(0 {top} {start} {top} {stop} {top - 1e5 * (stop - start)})
 rhold hold_src vout 0.2
 
 .ic v(vout)={top} v(xdut.vfb)={top / 2}
-.tran 0.1n {stop} 0 1n
+.tran 0.1n {stop}
 
 .control
 set wr_singlescale

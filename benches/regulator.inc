@@ -31,6 +31,4 @@ xdut vin 0 vout vref clk rst_n wisp_rail
 
 * Loop runs use SPICE's default reltol. The block benches' 1e-4 takes three
 * times the time points here, and no loop figure needs better than 1 mV.
-* KLU solves the loop's matrix a little faster than the default solver, and
-* each deck caps its step at 1 ns, 0.1 ns only being the output grid.
-.option reltol=1e-3 klu
+.option reltol=1e-3

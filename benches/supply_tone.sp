@@ -16,7 +16,7 @@ iload  load 0 pwl(0 0 20n 0 170n 5m)
 
 .ic v(vout)=0.9 v(xdut.vfb)=0.45
 
-.tran 0.1n 2.25u 0 1n
+.tran 0.1n 2.25u
 
 .control
 set wr_singlescale

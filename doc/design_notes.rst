@@ -1383,6 +1383,84 @@ cells, clean-clone CI run of commit 00db7da). The analog blocks and the kit
 buffers take the rest. With one level of gates the same bench gave 113.2 uA
 and 35.3 uA (working copy of commit 3986996).
 
+6.6 Steering attempts
+---------------------
+
+The architecture's second step adds a steering stage to the controller.
+From the end of the deciding copy's compare phase until the CLKC that loads
+the register, EN shows the register's next code, so the array steps without
+waiting for CLKC. Five forms were built and run on working copies, and none
+is in the design. Each kept the register, its clock gates and the
+testbench's earlier cases, and each passed the controller testbench with
+steering cases for a lost and a doubled step, a glitch longer than one
+clock-to-output delay, split views of the decision (R8) and a bubble (R13).
+The forms are kept in the history (commits 5e0eef4 to ac08ee7). The table
+gives what each one cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Form
+     - Timing signal
+     - Steered path, routed, slow and typical library
+     - Cost
+   * - one steering net to all 32 units
+     - latch-hold ports HOLDA and HOLDB from the phase generator
+     - 1.21 and 0.78 ns, setup slack -0.71 ns (183 cells)
+     - controller 148.2 uA against 30, phase generator 15.6 uA against 15
+   * - the same
+     - SEL, retimed to turn at the phase's end
+     - not routed
+     - phase generator 14.9 uA after its XOR was cut down
+   * - gated to the group at the code's edge
+     - SEL
+     - 1.49 ns slow, 333 cells
+     - not run
+   * - gated to the section at the code's edge
+     - SEL
+     - 1.37 to 1.41 and 0.87 to 0.89 ns (218 to 344 cells)
+     - controller 57.1 to 62.4 uA, quiescent 143 to 148 uA against 120
+   * - the same, with both copies' next codes ready before SEL
+     - SEL
+     - 1.49 and 0.94 ns (330 cells)
+     - not run
+
+The controller currents come from the quiescent bench with the routed cells
+at tt, the path delays from OpenSTA on the routed design. For the array
+current to step 1.2 ns after the CLK edge at tt, EN must follow SEL within
+about 0.27 ns at tt and 0.42 ns at the slow library. One kit mux takes
+0.36 ns at the slow library, and the steering edge must reach 8 to 32 mux
+selects through buffers, so the budget cannot be met with the kit's cells.
+The charge of that fan-out also costs more than the controller's whole
+budget, because the steering nets turn on and off at every decision. The
+routed paths that were timed went through the steering nets, their buffers
+and the EN mux, and the one against the register's own path, 1.5 ns from
+SEL at ss_cold, was the only limit met.
+
+The lag bench gave 1.32 ns from the CLK edge to the array current at tt with
+the first form and the register's 0.58 ns delay in the co-simulation
+(commit 5e0eef4), against 1.92 ns without steering, which the routed steering delays would
+have eaten for the most part. With the first form the 5 mA tone at ss_cold
+rose with the derivative weight, 4.50, 5.58, 5.71, 6.20, 7.69, 10.2 and
+12.9 mV for kd of 0.8, 1.0, 1.1, 1.2, 1.6, 2.0 and 2.4, against 4.62 mV at
+kd 1.6 without steering (supply_tone bench, schematic, working copies of
+commit 5e0eef4, 38 runs). The shorter lag made the dead band of design
+review R19 wider, not narrower. Below kd 1.2 the 5 mA loop visited four
+codes at ff_cold (15.4 mV) and four or five at the slow corners, and tt
+held four codes at every weight, so no weight met both the tone and the
+dither row with that form (regulation bench, the same copies). With the SEL form and kd 1.6 the tone was 6.75 mV (commit d8c2ddc).
+
+Two findings of these runs hold for any later form. The first form let a
+reset released between a CLKC and the next CLK edge steer a decision that no
+CLKC loads, and steering must wait for the first CLKC after the release.
+The phase generator's hold taps on the PHIxB driver inputs delayed each
+complement against its phase and moved both copies' trips by about -1.3 mV
+(offset bench, nominal, tt). Taps on the NOR nodes kept the trips within
+0.1 mV. A form that keeps two registers, one for each copy's decision, and
+selects between them with SEL would need no steering edge at all, because EN
+would change once per decision. It is not built (pending steering_stage).
+
 7. Loop model
 =============
 
@@ -2097,4 +2175,40 @@ its cause and its fix.
      - At ss_cold the comparator's decision flips with X1 still short of
        its level in the trip run, so the comparator bench prints no ramp
        delay there and the lag bench stops.
-     - Open, within the pending lag rows.
+     - The ramp delay runs from the time at which the ramp's source passes
+       the trip, or from the rise of CP if it passed earlier, so it needs no
+       level of X1.
+   * - phase_generator
+     - Latch-hold outputs tapped on the PHIxB driver inputs delayed each
+       complement against its phase and moved both copies' trips by about
+       -1.3 mV.
+     - Taps on the NOR nodes, which load a phase and its complement alike
+       (steering attempt, not adopted).
+   * - phase_generator
+     - The two hold outputs, each charging a buffer input and its wire at
+       60 MHz, took the block to 15.6 uA against 15.
+     - SEL retimed to turn at the phase's end, so no hold ports are needed
+       (steering attempt, not adopted).
+   * - wisp_ctrl
+     - A reset released between a CLKC and the next CLK edge let steering
+       show a decision that no CLKC loads (controller testbench).
+     - Steering waits for the first CLKC after the release (steering
+       attempt, not adopted).
+   * - controller testbench
+     - With the steering flip-flop on CLKC ahead of the gated groups, the
+       EN monitor read a change undone within the same instant as a pulse
+       as long as the steering window.
+     - Each bit is judged on its value at the end of the time step
+       (steering attempt, not adopted).
+   * - wisp_ctrl
+     - The steering nets to the units' EN multiplexers turn twice at every
+       decision and drew 57 to 148 uA against the controller's 30 uA, and
+       the steered path took 1.2 to 1.5 ns at the slow library.
+     - Open. The synchronous controller stays (section 6.6, pending
+       steering_stage).
+   * - loop decks
+     - With no maximum step, the 0.1 ns output step also capped the time
+       step, which cost the function bench at tt 33,570 Newton iterations
+       against 27,181 with a 1 ns cap.
+     - A 1 ns maximum step and the KLU solver, with the 0.1 ns output grid
+       kept (section 8).

@@ -228,7 +228,12 @@ sign-off configuration.
        steering stage in the controller is to cut the time after the
        decision.
      - The lag bench prints the CLK edge to CLKC time at every corner, and
-       controller_flow stays met, built. The steering stage is not built.
+       controller_flow stays met, built. Five forms of the steering stage
+       were built and passed the controller testbench with cases for a lost
+       and a doubled step, but drew 57 to 148 uA against the controller's
+       30 uA, and their routed steered path took 1.21 to 1.49 ns at the
+       slow library (quiescent bench and OpenSTA on working copies, design
+       notes section 6.6). Not adopted, pending steering_stage.
    * - R22
      - The built stage 1 could not be released three time constants early
        at ss_cold.
