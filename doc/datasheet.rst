@@ -153,7 +153,7 @@ the trough of a 20 mV supply tone.
 =============================
 
 The table gives each figure at the four corners with its limit. Every
-figure comes from the clean-clone CI run of commit 5d50b32 (``signoff run``
+figure comes from the clean-clone CI run of commit ce41830 (``signoff run``
 of the regulator's configuration), from the schematic of every block with
 the routed controller's delays in its co-simulation, except the quiescent
 current, which runs the routed controller as kit cells at transistor level.
@@ -171,57 +171,57 @@ A figure that misses its limit is marked with an asterisk.
      - ff_cold
    * - Mean VOUT at 0.2 mA (V)
      - 0.885 to 0.915
-     - 0.9019
-     - 0.8969
-     - 0.9034
-     - 0.9004
+     - 0.9027
+     - 0.8989
+     - 0.9031
+     - 0.9005
    * - Mean VOUT at 1 mA (V)
      - 0.885 to 0.915
-     - 0.8991
-     - 0.8950
-     - 0.9032
-     - 0.9008
+     - 0.9002
+     - 0.8978
+     - 0.9033
+     - 0.9009
    * - Mean VOUT at 5 mA (V)
      - 0.885 to 0.915
-     - 0.8999
-     - 0.8949
-     - 0.8999
-     - 0.8989
+     - 0.9020
+     - 0.8950
+     - 0.8997
+     - 0.8991
    * - Ripple at 5 mA, peak to peak (mV)
      - 20 at most
-     - 11.1
-     - 2.1
-     - 5.6
-     - 15.1
+     - 7.7
+     - 3.0
+     - 4.4
+     - 11.9
    * - Codes visited at 5 mA
      - 3 at most
      - 4 *
      - 3
      - 4 *
-     - 4 *
+     - 3
    * - Start-up, reset release to settled at 0.2 mA (us)
      - 5 at most
      - 1.13
-     - 0.76
+     - 0.67
      - 0.72
      - 1.05
    * - Peak of VOUT after reset (V)
      - 0.99 at most
      - 1.102 *
-     - 1.023 *
+     - 1.006 *
      - 1.020 *
      - 1.117 *
    * - Droop, 1 to 2 mA in 10 ns, worst of four phases (mV)
      - 80 at most
-     - 16.4
-     - 33.1
-     - 33.9
-     - 21.4
+     - 30.4
+     - 32.6
+     - 36.1
+     - 20.6
    * - Recovery to within 15 mV (us)
      - 0.5 at most
-     - 0.036
-     - 0.078
+     - 0.099
      - 0.080
+     - 0.086
      - 0.040
    * - 1 MHz on VOUT for 20 mV at 1 MHz on VIN, 5 mA (mV)
      - 6 at most
@@ -237,13 +237,13 @@ A figure that misses its limit is marked with an asterisk.
      -
    * - Quiescent current, no load, clock running (uA)
      - 120 at most
-     - 106.8
+     - 106.5
      -
      -
      -
    * - Controller's share of it (uA)
      - 30 at most
-     - 24.7
+     - 24.5
      -
      -
      -
@@ -268,7 +268,8 @@ A figure that misses its limit is marked with an asterisk.
 
 The output capacitance is at its lowest corner at ss_cold, ss_hot and
 ff_cold, so those corners show 0.90 nF. The loop holds three codes at
-ss_cold and four elsewhere, from the comparator's delay (section 11). The
+ss_cold and ff_cold and four at tt and ss_hot, from the comparator's delay
+(section 11). The
 quiescent figure leaves out the clock source's charge of the early phases'
 line on the CLK pin, about 2.2 uA at tt (section 2).
 
@@ -293,7 +294,7 @@ largest.
      - 0.5
    * - Comparator offset
      - 2.72 mV at VFB, worst of 30 mismatch samples (offset bench,
-       schematic, CI run of commit 5d50b32), doubled
+       schematic, CI run of commit ce41830), doubled
        by the divider and raised by 1.14 by the sampling caps' charge through
        the divider and the reference source
      - 6.2
@@ -319,7 +320,7 @@ benches (section 11).
 
 The curves of this section are drawn by scripts/datasheet_plots.py
 (``make plots``) from the waveforms and figures of the clean-clone CI run of
-commit 5d50b32, on the schematic with the routed controller's delays.
+commit ce41830, on the schematic with the routed controller's delays.
 
 6.1 Load step
 -------------
@@ -336,7 +337,7 @@ section 4. The curve below shows the first step at every corner.
 
 After RST_N is released the code climbs one unit a decision from 0, and
 VOUT overshoots to 1.10 V at tt and 1.12 V at ff_cold at 0.2 mA
-(regulation bench, schematic, CI run of commit 5d50b32) before the code
+(regulation bench, schematic, CI run of commit ce41830) before the code
 returns and the load and divider bring VOUT back. The overshoot lasts about
 1 us, stays below VIN and misses the project's 0.99 V row. Every load on VOUT must
 therefore stand VIN for that time after reset. The start-up time from reset
@@ -419,9 +420,9 @@ The figures that bound this sequence are given in the table below.
      - 5.84 to 5.91
    * - CLK edge to CLKC (ns)
      - 0.82
-     - 1.19
-     - 1.12
-     - 0.59
+     - 1.25
+     - 1.17
+     - 0.60
    * - Comparator resolve, +1 mV at VFB (ns), 5 at most
      - 1.21
      - 3.22
@@ -433,34 +434,34 @@ The figures that bound this sequence are given in the table below.
      - 0.90
      - 0.39
    * - CLK edge to array current step (ns)
-     - 1.95
-     -
-     -
-     - 1.43
+     - 1.98
+     - 2.90
+     - 2.82
+     - 1.44
    * - Comparator ramp delay (ns)
      - 7.94
-     -
-     -
-     - 5.71
+     - 7.94
+     - 7.94
+     - 7.94
    * - Loop lag (ns), 2 at tt and ff_cold, 2.5 at ss
-     - 9.89 *
-     - none *
-     - none *
-     - 7.14 *
+     - 9.92 *
+     - 10.84 *
+     - 10.76 *
+     - 9.38 *
 
 The gap, the early phase and the release come from the phase generator
 bench, the resolve time and ramp delay from the comparator bench, and the
-lag from the lag bench, all in the CI run of commit 5d50b32 (schematic).
-The CLK edge to CLKC time at ss_cold and ss_hot is the phase generator
-bench's clkc_delay_ns, because the lag bench stops there. The CLKC to EN
-delay is that of the library corner nearest each corner's supply in the
-routed controller. The loop lag is the comparator's delay through its trip
-on a ramp plus the CLK edge to current time. It misses its budget at tt and
-ff_cold, and at the slow corners the comparator's decision flips with X1
-still short of its trip level, so no ramp delay is printed there. With the
-bench's ideal phases the comparator misses its -1 mV decision at every
-corner (trip near -2.2 mV), because its stage 2 dummies are trimmed against
-the phase generator's own edges, so the resolve time is that of +1 mV.
+CLKC and current times and the lag from the lag bench, all in the
+clean-clone CI run of commit ce41830 (schematic). The CLKC to EN delay is
+that of the library corner nearest each corner's supply in the routed
+controller. The loop lag is the comparator's delay through its trip on a
+ramp, taken from the time at which the ramp's source passes the trip, plus
+the CLK edge to current time. It misses its budget at every corner (*),
+because the latest ramp that still flips the decision crosses before the
+compare phase begins. With the bench's ideal phases the comparator misses
+its -1 mV decision at every corner (trip near -2.2 mV), because its stage 2
+dummies are trimmed against the phase generator's own edges, so the resolve
+time is that of +1 mV.
 
 8. Controller
 =============
@@ -478,7 +479,7 @@ clock to its two group gates when one of them is enabled. RST_N clears every
 flip-flop asynchronously.
 
 The controller's figures are given in the table below, all from the
-clean-clone CI run of commit 5d50b32. The timing comes from OpenSTA on the
+clean-clone CI run of commit ce41830. The timing comes from OpenSTA on the
 routed design with a 5 % derate, the current from the quiescent bench,
 which runs the routed controller as kit cells at transistor level, and the
 testbench figures from the RTL and the netlist of kit cells in Icarus.
@@ -506,7 +507,7 @@ testbench figures from the RTL and the netlist of kit cells in Icarus.
      - 0.905, 0.581, 0.385 ns
      - controller_flow
    * - Supply current at tt, 120 MHz CLKC, no load
-     - 24.7 uA
+     - 24.5 uA
      - quiescent, schematic with the routed cells
    * - Testbench failures, unknown outputs after reset
      - 0, 0
@@ -531,7 +532,7 @@ on VOUT and Iu the unit current at the VOUT of the droop's peak. Each
 parameter is fitted from block runs of the schematic at the corner, for a
 1 to 2 mA step whose 10 ns edge starts 3 ns after a rising CLK edge. The
 table gives the fits and the comparison with a transistor run of the whole
-loop with the same step (model bench, CI run of commit 5d50b32).
+loop with the same step (model bench, CI run of commit ce41830).
 
 .. list-table::
    :header-rows: 1
@@ -598,7 +599,7 @@ the tt figure to 97.9 %.
 
 The PDA comparator is drawn in KLayout from the kit's PCells with its own
 wires (138.5 x 31.2 um). It passes the kit's DRC and LVS, and its extracted
-netlist is judged in its own configuration (CI run of commit 5d50b32): it
+netlist is judged in its own configuration (CI run of commit ce41830): it
 draws 25.0 uA at tt against 27 uA, and makes no 1 mV decision at any
 corner, because X2 couples 0.066 fF more to AZ than to AZB, which the
 rebuilt stage 1's gain near 5 no longer divides down. The controller is

@@ -145,6 +145,54 @@ comparator now needs VFB past its trip before the phase begins, which the
 limit cycle at 5 mA provides, so the loop's rows improved although the
 bench's lag grew (section 2.8).
 
+The comparator bench now takes the ramp delay from the time at which the
+ramp's source passes the trip, or from the rise of CP if it passed earlier,
+to the strobe, so it needs no level of X1 and gives a figure at every
+corner. The latest ramp that still flips the decision crosses before the
+compare phase at every corner, so the delay is the whole phase, 7.94 ns.
+The table gives the lag (lag bench, schematic, clean-clone CI run of commit
+ce41830).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Comparator (ns)
+     - CLK edge to CLKC (ns)
+     - CLK edge to current (ns)
+     - Lag (ns)
+     - Budget (ns)
+   * - tt
+     - 7.94
+     - 0.82
+     - 1.98
+     - 9.92
+     - 2.0
+   * - ff_cold
+     - 7.94
+     - 0.60
+     - 1.44
+     - 9.38
+     - 2.0
+   * - ss_cold
+     - 7.94
+     - 1.25
+     - 2.90
+     - 10.84
+     - 2.5
+   * - ss_hot
+     - 7.94
+     - 1.17
+     - 2.82
+     - 10.76
+     - 2.5
+
+At ff_cold the X1 measure had given 5.71 ns, because X1, which sees VFB
+only from the rise of CP, passed its trip-run level 2.2 ns into the phase
+while the source had crossed before it. The steering
+stage that was to cut the CLK edge to current time is not in the design
+(section 6.6).
+
 2.3 Code trace at 5 mA
 ----------------------
 
@@ -1596,15 +1644,15 @@ decision.
 ==================
 
 The table gives the seconds that each bench's runs took in the clean-clone
-CI run of commit 5d50b32 on this 8-core machine, read from the times of each
+CI run of commit ce41830 on this 8-core machine, read from the times of each
 run's files. The runs shared the cores, mostly one each and at times more
 than one, so a figure is an upper bound on that run's CPU time. The whole
-.ci/run took 13,092 s of user time and 76 s of system time, 219 CPU minutes
-against the budget of about 150, and 37 minutes 45 seconds on 8 cores. It
+.ci/run took 12,815 s of user time and 76 s of system time, 215 CPU minutes
+against the budget of about 150, and 36 minutes 24 seconds on 8 cores. It
 includes the build with the controller's flow, the layout, the tests, both
 configurations with their DRC, LVS and extraction, and the four planted
 faults, of which the output cap's reruns the model bench at four corners.
-On a 2-core machine it would take about 110 minutes of CI's 120, so the run
+On a 2-core machine it would take about 108 minutes of CI's 120, so the run
 is over its budget (pending ci_cpu_time).
 
 .. list-table::
@@ -1617,59 +1665,59 @@ is over its budget (pending ci_cpu_time).
      - ff_cold (s)
      - All corners (s)
    * - regulation
-     - 787
-     - 763
-     - 731
-     - 880
-     - 3161
+     - 662
+     - 686
+     - 610
+     - 734
+     - 2692
    * - supply_tone
-     - 533
-     - 476
-     - 455
-     - 572
-     - 2036
+     - 557
+     - 512
+     - 495
+     - 638
+     - 2202
    * - load_step
-     - 584
-     - 517
-     - 510
-     - 630
-     - 2241
+     - 492
+     - 483
+     - 430
+     - 539
+     - 1944
    * - lag
-     - 178
-     - 133
-     - 119
-     - 166
-     - 596
+     - 169
+     - 168
+     - 160
+     - 156
+     - 653
    * - comparator
-     - 145
-     - 150
-     - 159
-     - 151
-     - 605
-   * - model
-     - 166
-     - 148
-     - 151
-     - 175
-     - 640
-   * - function
+     - 141
      - 138
-     - 119
-     - 121
-     - 144
-     - 522
+     - 153
+     - 137
+     - 569
+   * - model
+     - 201
+     - 191
+     - 176
+     - 205
+     - 773
+   * - function
+     - 118
+     - 116
+     - 110
+     - 133
+     - 477
    * - phase_generator
-     - 59
-     - 60
-     - 55
-     - 66
-     - 240
+     - 73
+     - 68
+     - 74
+     - 68
+     - 283
    * - power_array
      - 4
      - 3
-     - 3
-     - 3
-     - 13
+     - 4
+     - 4
+     - 15
    * - feedback_divider
      - 1
      - 1
@@ -1682,18 +1730,24 @@ is over its budget (pending ci_cpu_time).
      - 1
      - 1
      - 4
+   * - comparator, extracted (pda_comparator)
+     - 48
+     - 52
+     - 50
+     - 50
+     - 200
    * - quiescent, controller as kit cells
-     - 563
+     - 412
      -
      -
      -
-     - 563
+     - 412
    * - offset, 30 samples
-     - 1728 (69 a sample at most)
+     - 1886 (71 a sample at most)
      -
      -
      -
-     - 1728
+     - 1886
    * - controller_bench
      - 5
      -
@@ -1706,30 +1760,34 @@ is over its budget (pending ci_cpu_time).
      -
      -
      - 1
-   * - planted faults (divider, output cap, two logic)
-     - 393
+   * - planted faults (divider 107, output cap 363, two logic 10)
+     - 480
      -
      -
      -
-     - 393
-   * - comparator, extracted (pda_comparator)
-     - 42
-     - 42
-     - 44
-     - 46
-     - 174
+     - 480
 
-The runs add up to about 12,300 s. Against the CI run of commit 00db7da the
-loop benches took 1.4 to 2.2 times as long (regulation 3,161 s against
-1,710 s), although the supply tone at ss_cold needed only 5 % more Newton
-iterations (121,088 against 115,179) and the same number of time points.
-Each loop run now carries the two comparators' diode pairs and eight C_D
-units, and the phase generator's line and receiver, and the machine ran
-more simulations than cores in parts of the run, so the share of each is
-not separated here. The offset bench's three settling cycles add 23 % to
-each sample, and the model's latency run is 50 ns longer. The cut of the
-loop decks' time step cap from 0.1 ns (about 20 % in the first cut's
-measurement) is the next step, with the figures checked against this run.
+The runs add up to about 11,850 s. The function, regulation, load_step,
+lag and quiescent decks now cap the time step at 1 ns, with the 0.1 ns
+output grid kept, and use the KLU solver. On the function bench at tt
+alone this cut the Newton iterations from 33,570 to 27,181 and the run from
+114 to 95 s, and the regulation bench at tt from 196,721 iterations and
+640 s to 160,788 and 485 s, with the means within 0.9 mV and the ripple
+within 0.05 mV (working copies of commit 5e0eef4, one run at a time beside
+the helpers' runs). Against the CI run of commit 5d50b32 these benches
+took 2,691 s against 3,161 s (regulation), 1,943 against 2,241 s
+(load_step), 477 against 522 s (function) and 412 against 563 s
+(quiescent). The supply tone and model decks keep the 0.1 ns step and the
+default solver, because with both changes the tone at ss_cold stopped on a
+time step too small at 2.23 us and the model's path run at ss_cold moved
+its code before the step (clean-clone CI run of commit a6992a0, which
+failed). The offset bench keeps them too, because a 1 ns step moved
+copy B's trip in a two-sample run by up to 0.23 mV for 8 % less time. The
+whole run fell by only 277 s of user time, because the supply tone, model
+and offset benches, on unchanged decks, took 166, 133 and 158 s longer than
+in the run of commit 5d50b32, and the lag bench 58 s longer. The machine ran
+more simulations than cores in parts of both runs, so those differences are
+not the decks' own.
 
 9. Design failures
 ==================

@@ -247,7 +247,12 @@ sign-off configuration.
      - The plan's own lag sum missed the 2 ns lag row at tt and ff_cold.
      - serious
      - The ramp delay is budgeted at 1.0 ns at tt and ff_cold.
-     - The lag bench (loop_lag), built. Missed, in the pending list.
+     - The lag bench (loop_lag and loop_lag_slow), built, with a figure at
+       every corner: 9.92 ns at tt, 9.38 ns at ff_cold, 10.84 ns at ss_cold
+       and 10.76 ns at ss_hot (schematic, clean-clone CI run of commit
+       ce41830). Missed, in the pending list, because the comparator's
+       ramp delay is the whole compare phase and the steering stage is not
+       adopted.
    * - R24
      - The slow-corner budgets were set at 1.08 V, but the tone's trough
        takes ss_cold to 1.059 V.

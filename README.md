@@ -17,25 +17,25 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
 
 ## 1 Results
 
-The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic of every block, with the routed controller's CLKC to EN delays in its co-simulation, and the quiescent bench runs the routed controller as kit cells at transistor level. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit 5d50b32 (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives every corner.
+The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic of every block, with the routed controller's CLKC to EN delays in its co-simulation, and the quiescent bench runs the routed controller as kit cells at transistor level. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit ce41830 (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives every corner.
 
 | Row | Limit | Typical (tt) | Worst, where | View | Status |
 |---|---|---|---|---|---|
-| vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9019 V | 0.8969 V, ss_cold | schematic | met |
-| vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.8991 V | 0.8950 V, ss_cold | schematic | met |
-| vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.8999 V | 0.8949 V, ss_cold | schematic | met |
-| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 11.1 mV | 15.1 mV, ff_cold | schematic, extracted comparator not in the loop | met on the schematic |
-| dither_5m, codes visited at 5 mA | 3 at most | 4 | 4, tt, ss_hot and ff_cold | schematic, extracted comparator not in the loop | pending |
+| vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9027 V | 0.9031 V, ss_hot | schematic | met |
+| vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.9002 V | 0.9033 V, ss_hot | schematic | met |
+| vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.9020 V | 0.8950 V, ss_cold | schematic | met |
+| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 7.7 mV | 11.9 mV, ff_cold | schematic, extracted comparator not in the loop | met on the schematic |
+| dither_5m, codes visited at 5 mA | 3 at most | 4 | 4, tt and ss_hot | schematic, extracted comparator not in the loop | pending |
 | startup, reset release to settled at 0.2 mA | 5 us at most | 1.13 us | 1.13 us, tt | schematic | met |
 | startup_peak, VOUT's peak after reset (project row) | 0.99 V at most | 1.102 V | 1.117 V, ff_cold | schematic | pending |
-| droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 16.4 mV | 33.9 mV, ss_hot | schematic | met |
-| recovery, back within 15 mV | 0.5 us at most | 0.036 us | 0.080 us, ss_hot | schematic | met |
+| droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 30.4 mV | 36.1 mV, ss_hot | schematic | met |
+| recovery, back within 15 mV | 0.5 us at most | 0.099 us | 0.099 us, tt | schematic | met |
 | supply_tone, 1 MHz on VOUT for 20 mV on VIN at 5 mA | 6 mV at most | 2.28 mV | 4.62 mV, ss_cold | schematic | met |
 | offset, after auto-zero, 30 mismatch samples | 3 mV at most | 2.72 mV worst sample | 2.72 mV, tt | schematic, extracted comparator not in the loop | met on the schematic |
 | az_stability, phase margin of each auto-zero loop | 60 deg at least | 99.7 deg | 90.4 deg, ss_cold | schematic | met |
-| function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.8995 V | 0.8995 V, tt | schematic | met |
-| function, the same at every corner | 0.885 to 0.915 V | 0.8995 V | 0.8941 V, ss_cold | schematic | met |
-| quiescent, VIN current at no load, every block | 120 uA at most | 106.8 uA | 106.8 uA, tt | schematic, controller as routed kit cells | met |
+| function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.9002 V | 0.9002 V, tt | schematic | met |
+| function, the same at every corner | 0.885 to 0.915 V | 0.9002 V | 0.8979 V, ss_cold | schematic | met |
+| quiescent, VIN current at no load, every block | 120 uA at most | 106.5 uA | 106.5 uA, tt | schematic, controller as routed kit cells | met |
 | model_droop, model against transistors | 15 % at most | 49.8 % | 68.8 %, ss_cold (14.4 % ss_hot) | model and schematic | pending |
 | efficiency (stretch), model at 5 mA | 97 % at least | 98.3 % | 97.1 %, ff_cold | model, controller left out | printed only |
 | controller_bench, testbench failures | 0 at most | 0 | 0 | RTL on the loop model | met |
@@ -43,7 +43,7 @@ The table gives each row of the two sign-off configurations: its limit, the figu
 | controller_setup, worst setup slack, slow and fast | 0 ns at least | +0.088 ns | +0.088 ns, slow | routed | met |
 | controller_hold, worst hold slack, slow and fast | 0 ns at least | +0.197 ns | +0.197 ns, fast | routed | met |
 | controller_route, router violations | 0 at most | 0 | 0 | routed | met |
-| controller_supply, the controller's share (project row) | 30 uA at most | 24.7 uA | 24.7 uA, tt | routed kit cells | met |
+| controller_supply, the controller's share (project row) | 30 uA at most | 24.5 uA | 24.5 uA, tt | routed kit cells | met |
 | vout_capacitance, capacitance on VOUT at 10 MHz (project row) | 0.9 nF at least | 1.002 nF | 0.902 nF, ff_cold | schematic | met |
 | phase_gap, non-overlap gap (block budget) | 0.3 to 1 ns | 0.494 ns | 0.331 ns ff_cold, 0.786 ns ss_cold | schematic | met |
 | phase_supply, phase generator current (block budget) | 15 uA at most | 14.7 uA | 14.7 uA, tt | schematic | met |
@@ -53,8 +53,8 @@ The table gives each row of the two sign-off configurations: its limit, the figu
 | array_trough, whole array at VIN 21 mV low (block budget) | 5.4 mA at least | 10.96 mA | 5.48 mA, ss_hot | schematic | met |
 | divider_ratio, error against 0.5 (block budget) | within 0.3 % | -0.0001 % | -0.0001 %, all | schematic | met |
 | offset_pair, difference of the copies at VFB, 30 samples | 0.5 mV at most | 2.72 mV worst sample | 2.72 mV, tt | schematic | pending |
-| loop_lag, comparator ramp delay plus CLK edge to current | 2 ns at most | 9.89 ns | 9.89 ns, tt (7.14 ns ff_cold) | schematic | pending |
-| loop_lag_slow, the same at the slow corners | 2.5 ns at most | | no figure at ss_cold or ss_hot | schematic | pending |
+| loop_lag, comparator ramp delay plus CLK edge to current | 2 ns at most | 9.92 ns | 9.92 ns, tt (9.38 ns ff_cold) | schematic | pending |
+| loop_lag_slow, the same at the slow corners | 2.5 ns at most | | 10.84 ns, ss_cold (10.76 ns ss_hot) | schematic | pending |
 | comparator_supply (drawn block), one copy | 27 uA at most | 24.98 uA | 24.98 uA, tt | extracted | met |
 | comparator_decision (drawn block), 1 mV either way | decided | not decided | no decision at any corner | extracted | pending |
 
