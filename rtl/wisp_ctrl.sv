@@ -19,9 +19,11 @@ module wisp_ctrl #(
     localparam int SECTIONS = UNITS / SECTION;
     localparam int MEMBERS  = SECTION / GROUP;
 
-    logic                up;
-    logic [UNITS-1:0]    view;
     logic [UNITS+1:0]    padded;
+    logic [UNITS-1:0]    view_a;
+    logic [UNITS-1:0]    view_b;
+    logic [UNITS-1:0]    next_a;
+    logic [UNITS-1:0]    next_b;
     logic [UNITS-1:0]    next;
     logic [GROUPS-1:0]   wanted;
     logic [SECTIONS-1:0] section_wanted;
@@ -29,35 +31,44 @@ module wisp_ctrl #(
     logic [UNITS-1:0]    state;
     logic                taken;
     logic                armed;
-    logic                pending;
 
     // Kept apart in synthesis, so that only the sections at the code's edge
-    // see a decision or a steering edge.
-    (* keep *) logic [SECTIONS-1:0] section_up;
-    (* keep *) logic [SECTIONS-1:0] section_steering;
+    // see a decision, SEL or a steering edge.
+    (* keep *) logic [SECTIONS-1:0] section_a;
+    (* keep *) logic [SECTIONS-1:0] section_b;
+    (* keep *) logic [SECTIONS-1:0] section_sel;
+    (* keep *) logic [SECTIONS-1:0] steer_a;
+    (* keep *) logic [SECTIONS-1:0] steer_b;
 
-    // decision select
-    // SEL is high from the end of copy A's compare phase to the end of B's.
-    assign up = sel ? cmpa : cmpb;
-
-    // each flip-flop's view of the decision
-    // The decision reaches only the sections at the code's edge, and within
+    // each flip-flop's view of each copy's decision
+    // A decision reaches only the sections at the code's edge, and within
     // them every flip-flop, where an unresolved CMP can be read differently
-    // at each one. The vector names that fan-out so that a testbench can
-    // force each view apart. Elsewhere the view is 0, which leaves the state
-    // as it is, because every flip-flop there equals both its neighbours.
-    for (genvar section = 0; section < SECTIONS; section++) begin : g_section_up
+    // at each one. The vectors name that fan-out so that a testbench can
+    // force each view apart. Elsewhere a view is 0, which leaves the state as
+    // it is, because every flip-flop there equals both its neighbours.
+    for (genvar section = 0; section < SECTIONS; section++) begin : g_section_views
         assign section_wanted[section] = |wanted[section*MEMBERS +: MEMBERS];
-        assign section_up[section]     = up & section_wanted[section];
-        assign view[section*SECTION +: SECTION] = {SECTION{section_up[section]}};
+        assign section_a[section]      = cmpa & section_wanted[section];
+        assign section_b[section]      = cmpb & section_wanted[section];
+        assign section_sel[section]    = sel & section_wanted[section];
+        assign view_a[section*SECTION +: SECTION] = {SECTION{section_a[section]}};
+        assign view_b[section*SECTION +: SECTION] = {SECTION{section_b[section]}};
     end
 
     // thermometer shift
     // Each flip-flop takes its lower neighbour on a step up and its upper
     // neighbour on a step down, so a decision that two flip-flops read
-    // differently moves the code by one unit at most.
+    // differently moves the code by one unit at most. Both copies' next codes
+    // are ready before SEL turns, and SEL picks one, high from the end of copy
+    // A's compare phase to the end of B's.
     assign padded = {1'b0, state, 1'b1};
-    assign next   = (view & padded[UNITS-1:0]) | (~view & padded[UNITS+1:2]);
+    assign next_a = (view_a & padded[UNITS-1:0]) | (~view_a & padded[UNITS+1:2]);
+    assign next_b = (view_b & padded[UNITS-1:0]) | (~view_b & padded[UNITS+1:2]);
+
+    for (genvar section = 0; section < SECTIONS; section++) begin : g_section_next
+        assign next[section*SECTION +: SECTION] = section_sel[section] ? next_a[section*SECTION +: SECTION]
+                                                                       : next_b[section*SECTION +: SECTION];
+    end
 
     // section clocks
     // CLKC reaches only the section gates, and a section gate passes the
@@ -126,14 +137,19 @@ module wisp_ctrl #(
     // steering
     // SEL turns to a copy when that copy's compare phase ends and its latch
     // holds. From then until the register has taken the decision, the
-    // sections at the code's edge show the next code, so the array steps
-    // without waiting for CLKC. Elsewhere the next code equals the register.
-    assign pending = sel ^ taken;
-
+    // sections at the code's edge show that copy's next code, so the array
+    // steps without waiting for CLKC. Elsewhere both next codes equal the
+    // register. SEL reaches EN through one gate and the select, because the
+    // next codes are ready before it turns.
     for (genvar section = 0; section < SECTIONS; section++) begin : g_section_steering
-        assign section_steering[section] = pending & armed & section_wanted[section];
-        assign en[section*SECTION +: SECTION] = section_steering[section] ? next[section*SECTION +: SECTION]
-                                                                         : state[section*SECTION +: SECTION];
+        localparam int LOW = section * SECTION;
+
+        assign steer_a[section] = sel & ~taken & armed & section_wanted[section];
+        assign steer_b[section] = ~sel & taken & armed & section_wanted[section];
+
+        assign en[LOW +: SECTION] = ({SECTION{steer_a[section]}} & next_a[LOW +: SECTION])
+                                  | ({SECTION{steer_b[section]}} & next_b[LOW +: SECTION])
+                                  | ({SECTION{~(steer_a[section] | steer_b[section])}} & state[LOW +: SECTION]);
     end
 
 endmodule

@@ -251,13 +251,15 @@ module wisp_ctrl_tb;
 
         if (r8 && (!closed || (margin < BAND && margin > -BAND))) begin
             views = $random(seed);
-            force dut.view = views;
+            force dut.view_a = views;
+            force dut.view_b = views;
             if (views != '0 && views != '1) begin
                 splits++;
             end
         end else begin
             views = {UNITS{decision}};
-            release dut.view;
+            release dut.view_a;
+            release dut.view_b;
         end
 
         #(SETTLE - READ);
