@@ -1443,8 +1443,7 @@ testbench's earlier cases, and each passed the controller testbench with
 steering cases for a lost and a doubled step, a glitch longer than one
 clock-to-output delay, split views of the decision (R8) and a bubble (R13).
 The forms are kept in the history (commits 5e0eef4 to ac08ee7, and f6c2401
-for the last one). The table
-gives what each one cost.
+for the last one). The table gives what each one cost.
 
 .. list-table::
    :header-rows: 1
