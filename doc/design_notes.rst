@@ -1481,10 +1481,11 @@ about 0.27 ns at tt and 0.42 ns at the slow library. One kit mux takes
 0.36 ns at the slow library, and the steering edge must reach 8 to 32 mux
 selects through buffers, so the budget cannot be met with the kit's cells.
 The charge of that fan-out also costs more than the controller's whole
-budget, because the steering nets turn on and off at every decision. The
-routed paths that were timed went through the steering nets, their buffers
-and the EN mux, and the one against the register's own path, 1.5 ns from
-SEL at ss_cold, was the only limit met.
+budget, because the steering nets turn on and off at every decision. Of
+the steering limits tried (0.42, 0.5, 1.0 and 1.5 ns at the slow library),
+only the last, the register's own path from SEL at ss_cold, was met, and
+with it SEL, settled only 0.55 ns ahead of CLKC, missed its setup to the
+register by 0.12 ns.
 
 The lag bench gave 1.32 ns from the CLK edge to the array current at tt with
 the first form and the register's 0.58 ns delay in the co-simulation
