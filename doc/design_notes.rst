@@ -1484,8 +1484,8 @@ The charge of that fan-out also costs more than the controller's whole
 budget, because the steering nets turn on and off at every decision. Of
 the steering limits tried (0.42, 0.5, 1.0 and 1.5 ns at the slow library),
 only the last, the register's own path from SEL at ss_cold, was met, and
-with it SEL, settled only 0.55 ns ahead of CLKC, missed its setup to the
-register by 0.12 ns.
+with it a path from the inputs to the register, with SEL now settled only
+0.55 ns ahead of CLKC, missed its setup by 0.12 ns.
 
 The lag bench gave 1.32 ns from the CLK edge to the array current at tt with
 the first form and the register's 0.58 ns delay in the co-simulation
