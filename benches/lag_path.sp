@@ -15,8 +15,6 @@ vhold hold_src 0 pwl(0 0.894 120n 0.894 120.2n 0.906)
 rhold hold_src vout 0.2
 
 .ic v(vout)=0.894 v(xdut.vfb)=0.447
-* KLU solves the loop's matrix a little faster, and the step is capped at
-* 1 ns, 0.1 ns being only the output grid.
 .option klu
 .tran 0.1n 220n 0 1n
 

@@ -31,8 +31,6 @@ iload  load 0 pwl(0 0 20n 0 70n 1m
 
 .ic v(vout)=0.9 v(xdut.vfb)=0.45
 
-* KLU solves the loop's matrix a little faster, and the step is capped at
-* 1 ns, 0.1 ns being only the output grid.
 .option klu
 .tran 0.1n 2.46u 0 1n
 

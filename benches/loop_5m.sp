@@ -23,8 +23,6 @@ iload  load 0 pwl(0 0 20n 0 220n {iload})
 * at ff_cold.
 .ic v(xdut.xcmpa.x1)={0.45*vdd} v(xdut.xcmpa.x2)={0.45*vdd} v(xdut.xcmpa.x3)={0.45*vdd}
 
-* KLU solves the loop's matrix a little faster, and the step is capped at
-* 1 ns, 0.1 ns being only the output grid.
 .option klu
 .tran 0.1n 1.2u 0 1n
 

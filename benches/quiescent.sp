@@ -17,8 +17,6 @@ vvin vin_src 0 {vdd}
 * The controller's cells put a 1 us run at 16 CPU minutes. Both currents are
 * flat from 0.1 us on, so the run stops at 0.3 us and its second half is
 * averaged.
-* KLU solves the loop's matrix a little faster, and the step is capped at
-* 1 ns, 0.1 ns being only the output grid.
 .option klu
 .tran 0.1n 0.3u 0 1n
 

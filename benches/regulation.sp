@@ -16,8 +16,6 @@ vvin vin_src 0 pwl(0 0 100n {vdd})
 vsense vout load 0
 iload  load 0 pwl(0 0 110n 0 160n 0.2m 2u 0.2m 2.05u 1m 2.8u 1m 2.9u 5m)
 
-* KLU solves the loop's matrix a little faster, and the step is capped at
-* 1 ns, 0.1 ns being only the output grid.
 .option klu
 .tran 0.1n 3.65u 0 1n
 

@@ -32,3 +32,7 @@ xdut vin 0 vout vref clk rst_n wisp_rail
 * Loop runs use SPICE's default reltol. The block benches' 1e-4 takes three
 * times the time points here, and no loop figure needs better than 1 mV.
 .option reltol=1e-3
+* Decks that take .option klu also cap their step at 1 ns, 0.1 ns being only
+* the output grid. The supply tone and model decks can't: with both, the tone
+* at ss_cold stopped on a time step too small and the model's path run moved
+* its code before the step.

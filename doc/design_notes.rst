@@ -1449,33 +1449,35 @@ for the last one). The table gives what each one cost.
    :header-rows: 1
    :widths: 22 26 26 26
 
-   * - Form
+   * - Form, commit
      - Timing signal
      - Steered path, routed, slow and typical library
      - Cost
-   * - one steering net to all 32 units
+   * - one steering net to all 32 units (1cacb51)
      - latch-hold ports HOLDA and HOLDB from the phase generator
      - 1.21 and 0.78 ns, setup slack -0.71 ns (183 cells)
      - controller 148.2 uA against 30, phase generator 15.6 uA against 15
-   * - the same
+   * - the same (0107863)
      - SEL, retimed to turn at the phase's end
      - not routed
      - phase generator 14.9 uA after its XOR was cut down
-   * - gated to the group at the code's edge
+   * - gated to the group at the code's edge (d3cec53)
      - SEL
      - 1.49 ns slow, 333 cells
      - not run
-   * - gated to the section at the code's edge
+   * - gated to the section at the code's edge (591fc2e, ac08ee7)
      - SEL
      - 1.37 to 1.41 and 0.87 to 0.89 ns (218 to 344 cells)
      - controller 57.1 to 62.4 uA, quiescent 143 to 148 uA against 120
-   * - the same, with both copies' next codes ready before SEL
+   * - the same, with both copies' next codes ready before SEL (f6c2401)
      - SEL
      - 1.49 and 0.94 ns (330 cells)
      - not run
 
-The controller currents come from the quiescent bench with the routed cells
-at tt, the path delays from OpenSTA on the routed design. For the array
+The controller currents come from the quiescent bench at tt on the
+schematic with the routed cells, the phase generator's from its bench on the
+schematic, and the path delays from OpenSTA on the routed design, each run
+on a working copy of the commit named. For the array
 current to step 1.2 ns after the CLK edge at tt, EN must follow SEL within
 about 0.27 ns at tt and 0.42 ns at the slow library. One kit mux takes
 0.36 ns at the slow library, and the steering edge must reach 8 to 32 mux
@@ -2271,3 +2273,9 @@ its cause and its fix.
        against 27,181 with a 1 ns cap.
      - A 1 ns maximum step and the KLU solver, with the 0.1 ns output grid
        kept (section 8).
+   * - supply_tone and model benches
+     - With the same step cap and solver, the tone at ss_cold stopped on a
+       time step too small at 2.23 us, and the model's path run at ss_cold
+       moved its code before the load step, so both rows went unmeasured
+       (clean-clone CI run of commit a6992a0).
+     - These decks keep the 0.1 ns step and the default solver.
