@@ -157,7 +157,10 @@ figure comes from the clean-clone CI run of commit ce41830 (``signoff run``
 of the regulator's configuration), from the schematic of every block with
 the routed controller's delays in its co-simulation, except the quiescent
 current, which runs the routed controller as kit cells at transistor level.
-A figure that misses its limit is marked with an asterisk.
+With the drawn comparator in place of its schematic these figures do not
+hold: the regulator does not regulate and the quiescent current exceeds
+120 uA (section 10). A figure that misses its limit is marked with an
+asterisk.
 
 .. list-table::
    :header-rows: 1
@@ -311,9 +314,10 @@ largest.
 
 The sum lies within the specification's 15 mV. The measured means in
 section 4 lie from -5.1 to +3.4 mV about 0.9 V, with the comparators'
-nominal offset and without mismatch. The offset of the drawn comparator is
-not in this budget, because its extracted netlist is not in the loop
-benches (section 11).
+nominal offset and without mismatch. The drawn comparator misses the 3 mV
+offset row (its trip lies near -7.4 mV at tt with ideal phases, and behind
+the phase generator it has no trip at the slow corners), so this budget
+holds for the schematic only.
 
 6. Transient behaviour
 ======================
@@ -463,6 +467,10 @@ its -1 mV decision at every corner (trip near -2.2 mV), because its stage 2
 dummies are trimmed against the phase generator's own edges, so the resolve
 time is that of +1 mV.
 
+These figures hold with the comparator's schematic as the load. The drawn
+comparator's phase lines slow PHI1 and PHI2 so far that the early phases
+are cut short at tt and do not rise at ss_cold and ss_hot.
+
 8. Controller
 =============
 
@@ -602,9 +610,12 @@ wires (138.5 x 31.2 um). It passes the kit's DRC and LVS, and its extracted
 netlist is judged in its own configuration (CI run of commit ce41830): it
 draws 25.0 uA at tt against 27 uA, and makes no 1 mV decision at any
 corner, because X2 couples 0.066 fF more to AZ than to AZB, which the
-rebuilt stage 1's gain near 5 no longer divides down. The controller is
-placed and routed by the kit's stock OpenROAD flow. The other blocks are
-not drawn.
+rebuilt stage 1's gain near 5 no longer divides down. Behind the phase
+generator it fails further. Its phase lines carry several times the phase
+generator's 3 fF wire-load estimate, so the early phases do not rise at the
+slow corners, and their charge takes the phase generator's current, and
+with it the quiescent current, over budget. The controller is placed and
+routed by the kit's stock OpenROAD flow. The other blocks are not drawn.
 
 .. image:: pda_comparator_layout.png
    :alt: Layout of the PDA comparator
@@ -621,4 +632,5 @@ loop model, which has no derivative term, misses the transistors at three
 corners. The copies' difference is 2.72 mV worst against 0.5 mV. The drawn
 comparator's extracted netlist makes no decision and is not in the loop
 benches, so every loop figure of this datasheet comes from the comparator's
-schematic. No noise estimate is given yet.
+schematic. With the drawn comparator in the top level the regulator does
+not regulate at any corner. No noise estimate is given yet.

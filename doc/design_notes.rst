@@ -867,7 +867,8 @@ regulation bench the mean VOUT at tt was 0.920, 0.919 and 0.922 V, outside
 the two copies with the real phase generator (working copy of commit
 2f352b8 with the layout key, nominal). The ideal-phase deck gave -0.67 mV
 for the same netlist, so the difference lies in the phase edges, whose
-timing and slope under the phase lanes' load were not measured yet. The X1
+timing and slope under the phase lanes' load were not measured yet (the
+phase lines' load is listed among the design failures, section 9). The X1
 dummies were trimmed for the schematic's charge split with the real phases.
 The comparator's schematic therefore stays in the loop benches. A chain with fewer, lower-gain stages and a latch that works at
 ss_cold, drawn with its X nodes routed beside the devices, is what remains.
@@ -2279,3 +2280,22 @@ its cause and its fix.
        moved its code before the load step, so both rows went unmeasured
        (clean-clone CI run of commit a6992a0).
      - These decks keep the 0.1 ns step and the default solver.
+   * - pda_comparator layout
+     - The drawn comparator's phase lines carry several times the 3 fF
+       wire-load estimate that the phase generator was sized for, on CP and
+       CPB to ground, between CP and CPB, and on AZ and AZB, and each phase
+       line drives one copy's CP or CPB and the other copy's AZ or AZB. With
+       both copies as the extracted netlist in the top level behind the
+       phase generator, PHI1 and PHI2 rise so slowly that the early phases,
+       which end a fixed time after the CLK edge, are cut short at tt and do
+       not rise at ss_cold and ss_hot. Stage 1 is then not auto-zeroed, the
+       regulator does not regulate at any corner, the offset exceeds 3 mV,
+       and the lines' charge at 60 MHz takes the phase generator's current,
+       and with it the quiescent current, over 120 uA. The comparator bench
+       drives the extracted netlist with ideal phases, and the phase
+       generator and loop benches load the phases with the comparator's
+       schematic and the 3 fF estimate, so no bench of the sign-off saw it.
+     - Open. Wider phase drivers can't bring the current back, because it
+       is the charge of the lines, so the layout's phase-line capacitance
+       must fall (pending drawn_comparator_in_loop and
+       comparator_decision).

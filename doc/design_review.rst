@@ -15,7 +15,7 @@ numbers, found by reading the plan against the specification before design
 work. R1 to R8 came before the first cut and their fixes are in the
 architecture. R9 to R11 came later and hold for the plan as built. R12 to
 R16 came from a reading of the revised plan against the first cut's
-figures, and R17 to R25 from the built design's runs and a reading of the
+figures, and R17 to R26 from the built design's runs and a reading of the
 plan revised from them. The table
 gives the case, its severity, the fix, and the run that covers it. A run
 marked *not built* does not exist yet and stands in the pending list of the
@@ -272,6 +272,13 @@ sign-off configuration.
      - offset (offset_pair_mv, 30 samples) and the design notes' budget
        (section 3.6), built. Stage 2 is still released by AZ, so the row
        stays open.
+   * - R26
+     - The drawn comparator's phase lines load the phase generator far past
+       its 3 fF estimate: the early phases fail at the slow corners.
+     - serious
+     - Less phase-line capacitance in the layout.
+     - Loop benches on the extracted comparator, not built, pending
+       drawn_comparator_in_loop.
 
 2. Offset of the two copies
 ===========================

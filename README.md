@@ -17,25 +17,25 @@ WISP-RAIL is a digital LDO for the always-on standby rail of a network-interface
 
 ## 1 Results
 
-The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic of every block, with the routed controller's CLKC to EN delays in its co-simulation, and the quiescent bench runs the routed controller as kit cells at transistor level. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). Every figure is from the clean-clone CI run of commit ce41830 (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives every corner.
+The table gives each row of the two sign-off configurations: its limit, the figure at the typical corner, the worst figure over the corners it is judged at, and whether it is met. The regulator's figures come from the schematic of every block, with the routed controller's CLKC to EN delays in its co-simulation, and the quiescent bench runs the routed controller as kit cells at transistor level. The comparator is drawn and its own configuration, `signoff/pda_comparator.toml`, judges the extracted netlist, but that netlist is not yet in the loop benches (see `signoff/pending`). With the drawn comparator in place of its schematic the regulator fails at every corner. Its phase lines slow PHI1 and PHI2 so far that the early phases are cut short at tt and do not rise at ss_cold and ss_hot, VOUT settles below 0.885 V at tt and ff_cold and does not come up at the slow corners, the offset exceeds 3 mV, and the quiescent current at tt exceeds 120 uA. Every figure is from the clean-clone CI run of commit ce41830 (`signoff run` of each configuration, figures in its `spec/values.csv`). A row that is not met stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.rst`, gives every corner.
 
 | Row | Limit | Typical (tt) | Worst, where | View | Status |
 |---|---|---|---|---|---|
 | vout_200u, mean VOUT at 0.2 mA | 0.885 to 0.915 V | 0.9027 V | 0.9031 V, ss_hot | schematic | met |
 | vout_1m, mean VOUT at 1 mA | 0.885 to 0.915 V | 0.9002 V | 0.9033 V, ss_hot | schematic | met |
 | vout_5m, mean VOUT at 5 mA | 0.885 to 0.915 V | 0.9020 V | 0.8950 V, ss_cold | schematic | met |
-| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 7.7 mV | 11.9 mV, ff_cold | schematic, extracted comparator not in the loop | met on the schematic |
+| ripple_5m, VOUT peak to peak at 5 mA | 20 mV at most | 7.7 mV | 11.9 mV, ff_cold | schematic, extracted comparator not in the loop | met on the schematic, the drawn comparator does not regulate |
 | dither_5m, codes visited at 5 mA | 3 at most | 4 | 4, tt and ss_hot | schematic, extracted comparator not in the loop | pending |
 | startup, reset release to settled at 0.2 mA | 5 us at most | 1.13 us | 1.13 us, tt | schematic | met |
 | startup_peak, VOUT's peak after reset (project row) | 0.99 V at most | 1.102 V | 1.117 V, ff_cold | schematic | pending |
 | droop, 1 to 2 mA step in 10 ns, worst of four phases | 80 mV at most | 30.4 mV | 36.1 mV, ss_hot | schematic | met |
 | recovery, back within 15 mV | 0.5 us at most | 0.099 us | 0.099 us, tt | schematic | met |
 | supply_tone, 1 MHz on VOUT for 20 mV on VIN at 5 mA | 6 mV at most | 2.28 mV | 4.62 mV, ss_cold | schematic | met |
-| offset, after auto-zero, 30 mismatch samples | 3 mV at most | 2.72 mV worst sample | 2.72 mV, tt | schematic, extracted comparator not in the loop | met on the schematic |
+| offset, after auto-zero, 30 mismatch samples | 3 mV at most | 2.72 mV worst sample | 2.72 mV, tt | schematic, extracted comparator not in the loop | met on the schematic, fails with the drawn comparator |
 | az_stability, phase margin of each auto-zero loop | 60 deg at least | 99.7 deg | 90.4 deg, ss_cold | schematic | met |
 | function_typical, mean VOUT of the loop at 1 mA | 0.885 to 0.915 V | 0.9002 V | 0.9002 V, tt | schematic | met |
 | function, the same at every corner | 0.885 to 0.915 V | 0.9002 V | 0.8979 V, ss_cold | schematic | met |
-| quiescent, VIN current at no load, every block | 120 uA at most | 106.5 uA | 106.5 uA, tt | schematic, controller as routed kit cells | met |
+| quiescent, VIN current at no load, every block | 120 uA at most | 106.5 uA | 106.5 uA, tt | schematic comparator, controller as routed kit cells | met on the schematic, fails with the drawn comparator |
 | model_droop, model against transistors | 15 % at most | 49.8 % | 68.8 %, ss_cold (14.4 % ss_hot) | model and schematic | pending |
 | efficiency (stretch), model at 5 mA | 97 % at least | 98.3 % | 97.1 %, ff_cold | model, controller left out | printed only |
 | controller_bench, testbench failures | 0 at most | 0 | 0 | RTL on the loop model | met |
