@@ -1648,16 +1648,17 @@ decision.
 ==================
 
 The table gives the seconds that each bench's runs took in the clean-clone
-CI run of commit ce41830 on this 8-core machine, read from the times of each
-run's files. The runs shared the cores, mostly one each and at times more
-than one, so a figure is an upper bound on that run's CPU time. The whole
-.ci/run took 12,815 s of user time and 76 s of system time, 215 CPU minutes
-against the budget of about 150, and 36 minutes 24 seconds on 8 cores. It
-includes the build with the controller's flow, the layout, the tests, both
-configurations with their DRC, LVS and extraction, and the four planted
-faults, of which the output cap's reruns the model bench at four corners.
-On a 2-core machine it would take about 108 minutes of CI's 120, so the run
-is over its budget (pending ci_cpu_time).
+CI run of commit 1f928fb on this 8-core machine, with an empty HOME, read
+from the times of each run's files (from its command file to the last file
+written in its folder). The runs shared the cores, mostly one each and at
+times more than one, so a figure is an upper bound on that run's CPU time.
+The whole .ci/run took 11,795 s of user time and 74 s of system time, 198
+CPU minutes against the budget of about 150, and 33 minutes 0 seconds on 8
+cores. It includes the build with the controller's flow, the layout, the
+tests, both configurations with their DRC, LVS and extraction, and the five
+planted faults, of which the output cap's reruns the model bench at four
+corners. On a 2-core machine it would take about 99 minutes of CI's 120, so
+the run is over its budget (pending ci_cpu_time).
 
 .. list-table::
    :header-rows: 1
@@ -1669,59 +1670,59 @@ is over its budget (pending ci_cpu_time).
      - ff_cold (s)
      - All corners (s)
    * - regulation
-     - 662
-     - 686
-     - 610
-     - 734
-     - 2692
+     - 614
+     - 626
+     - 572
+     - 690
+     - 2502
    * - supply_tone
-     - 557
-     - 512
-     - 495
-     - 638
-     - 2202
+     - 515
+     - 455
+     - 448
+     - 538
+     - 1956
    * - load_step
-     - 492
-     - 483
-     - 430
-     - 539
-     - 1944
+     - 443
+     - 418
+     - 405
+     - 494
+     - 1760
    * - lag
-     - 169
-     - 168
-     - 160
-     - 156
-     - 653
+     - 179
+     - 170
+     - 161
+     - 178
+     - 688
    * - comparator
-     - 141
      - 138
-     - 153
-     - 137
-     - 569
+     - 145
+     - 147
+     - 141
+     - 571
    * - model
-     - 201
-     - 191
-     - 176
-     - 205
-     - 773
+     - 170
+     - 167
+     - 155
+     - 202
+     - 694
    * - function
-     - 118
-     - 116
-     - 110
-     - 133
-     - 477
+     - 91
+     - 91
+     - 90
+     - 119
+     - 391
    * - phase_generator
-     - 73
-     - 68
-     - 74
-     - 68
-     - 283
+     - 65
+     - 65
+     - 65
+     - 55
+     - 250
    * - power_array
-     - 4
+     - 3
+     - 3
      - 3
      - 4
-     - 4
-     - 15
+     - 13
    * - feedback_divider
      - 1
      - 1
@@ -1735,23 +1736,23 @@ is over its budget (pending ci_cpu_time).
      - 1
      - 4
    * - comparator, extracted (pda_comparator)
-     - 48
-     - 52
-     - 50
-     - 50
-     - 200
+     - 43
+     - 40
+     - 43
+     - 43
+     - 169
    * - quiescent, controller as kit cells
-     - 412
+     - 398
      -
      -
      -
-     - 412
+     - 398
    * - offset, 30 samples
-     - 1886 (71 a sample at most)
+     - 1587 (64 a sample at most)
      -
      -
      -
-     - 1886
+     - 1587
    * - controller_bench
      - 5
      -
@@ -1764,34 +1765,38 @@ is over its budget (pending ci_cpu_time).
      -
      -
      - 1
-   * - planted faults (divider 107, output cap 363, two logic 10)
-     - 480
+   * - planted faults (divider 77, output cap 271, two logic 12, MIM via 7)
+     - 368
      -
      -
      -
-     - 480
+     - 368
+   * - DRC, LVS and extraction of the drawn comparator
+     - 12
+     -
+     -
+     -
+     - 12
 
-The runs add up to about 11,850 s. The function, regulation, load_step,
-lag and quiescent decks now cap the time step at 1 ns, with the 0.1 ns
-output grid kept, and use the KLU solver. On the function bench at tt
-alone this cut the Newton iterations from 33,570 to 27,181 and the run from
-114 to 95 s, and the regulation bench at tt from 196,721 iterations and
-640 s to 160,788 and 485 s, with the means within 0.9 mV and the ripple
-within 0.05 mV (working copies of commit 5e0eef4, one run at a time beside
-the helpers' runs). Against the CI run of commit 5d50b32 these benches
-took 2,691 s against 3,161 s (regulation), 1,943 against 2,241 s
-(load_step), 477 against 522 s (function) and 412 against 563 s
-(quiescent). The supply tone and model decks keep the 0.1 ns step and the
-default solver, because with both changes the tone at ss_cold stopped on a
-time step too small at 2.23 us and the model's path run at ss_cold moved
-its code before the step (clean-clone CI run of commit a6992a0, which
-failed). The offset bench keeps them too, because a 1 ns step moved
-copy B's trip in a two-sample run by up to 0.23 mV for 8 % less time. The
-whole run fell by only 277 s of user time, because the supply tone, model
-and offset benches, on unchanged decks, took 166, 133 and 158 s longer than
-in the run of commit 5d50b32, and the lag bench 58 s longer. The machine ran
-more simulations than cores in parts of both runs, so those differences are
-not the decks' own.
+The runs add up to about 11,373 s. The decks are those of the clean-clone CI
+run of commit ce41830, which took 12,815 s of user time and 76 s of system
+time, 1,022 s more than this run on the same decks, so the whole run's CPU
+time varies by that much between runs on this machine. The function,
+regulation, load_step, lag and quiescent decks cap the time step at 1 ns,
+with the 0.1 ns output grid kept, and use the KLU solver. On the function
+bench at tt alone this cut the Newton iterations from 33,570 to 27,181 and
+the run from 114 to 95 s, and the regulation bench at tt from 196,721
+iterations and 640 s to 160,788 and 485 s, with the means within 0.9 mV and
+the ripple within 0.05 mV (working copies of commit 5e0eef4, one run at a
+time beside the helpers' runs). Against the CI run of commit 5d50b32 these
+benches took 2,691 s against 3,161 s (regulation), 1,943 against 2,241 s
+(load_step), 477 against 522 s (function) and 412 against 563 s (quiescent)
+in the CI run of commit ce41830. The supply tone and model decks keep the
+0.1 ns step and the default solver, because with both changes the tone at
+ss_cold stopped on a time step too small at 2.23 us and the model's path run
+at ss_cold moved its code before the step (clean-clone CI run of commit
+a6992a0, which failed). The offset bench keeps them too, because a 1 ns step
+moved copy B's trip in a two-sample run by up to 0.23 mV for 8 % less time.
 
 9. Design failures
 ==================
