@@ -317,7 +317,8 @@ section 4 lie from -5.1 to +3.4 mV about 0.9 V, with the comparators'
 nominal offset and without mismatch. The drawn comparator misses the 3 mV
 offset row (its trip lies near -7.4 mV at tt with ideal phases, and behind
 the phase generator it has no trip at the slow corners), so this budget
-holds for the schematic only.
+holds for the schematic only. The -7.4 mV is from the extracted netlist,
+first recorded with commit a9eefa0, which names no run.
 
 6. Transient behaviour
 ======================
@@ -611,11 +612,14 @@ netlist is judged in its own configuration (CI run of commit ce41830): it
 draws 25.0 uA at tt against 27 uA, and makes no 1 mV decision at any
 corner, because X2 couples 0.066 fF more to AZ than to AZB, which the
 rebuilt stage 1's gain near 5 no longer divides down. Behind the phase
-generator it fails further. Its phase lines carry several times the phase
-generator's 3 fF wire-load estimate, so the early phases do not rise at the
-slow corners, and their charge takes the phase generator's current, and
-with it the quiescent current, over budget. The controller is placed and
-routed by the kit's stock OpenROAD flow. The other blocks are not drawn.
+generator it fails further, as a top-level deck with both copies extracted
+showed; that deck is not one of the project's benches, so this section
+gives no figure from it (design notes, section 9). Its phase lines carry
+several times the phase generator's 3 fF wire-load estimate, so the early
+phases do not rise at the slow corners, and their charge takes the phase
+generator's current, and with it the quiescent current, over budget. The
+controller is placed and routed by the kit's stock OpenROAD flow. The other
+blocks are not drawn.
 
 .. image:: pda_comparator_layout.png
    :alt: Layout of the PDA comparator

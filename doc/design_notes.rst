@@ -2235,7 +2235,8 @@ its cause and its fix.
    * - pda_comparator layout
      - Extracted, the trip lies near -7.4 mV at tt, from X2's 0.066 fF more
        coupling to AZ than to AZB, which stage 1's gain near 5 no longer
-       divides down (31 as built).
+       divides down (31 as built). The figure was first recorded with
+       commit a9eefa0, which names no run.
      - Open. Stage 2's devices must be reordered for X2's phase columns
        (pending comparator_decision).
    * - lag bench
@@ -2291,9 +2292,11 @@ its cause and its fix.
        CPB to ground, between CP and CPB, and on AZ and AZB, and each phase
        line drives one copy's CP or CPB and the other copy's AZ or AZB. With
        both copies as the extracted netlist in the top level behind the
-       phase generator, PHI1 and PHI2 rise so slowly that the early phases,
-       which end a fixed time after the CLK edge, are cut short at tt and do
-       not rise at ss_cold and ss_hot. Stage 1 is then not auto-zeroed, the
+       phase generator (a deck that is not one of the project's benches,
+       so none of its figures is recorded here), PHI1 and PHI2 rise so
+       slowly that the early phases, which end a fixed time after the CLK
+       edge, are cut short at tt and do not rise at ss_cold and ss_hot.
+       Stage 1 is then not auto-zeroed, the
        regulator does not regulate at any corner, the offset exceeds 3 mV,
        and the lines' charge at 60 MHz takes the phase generator's current,
        and with it the quiescent current, over 120 uA. The comparator bench
